@@ -36,6 +36,7 @@ class CsLoad:
     weight_lsb: int      # the coarse group's weight
     vref_msb: float
     vcm: float
+    slices: int = 1      # switch cells in parallel (one per unit of the group)
 
 
 def fill(template: str, **kv) -> str:
@@ -46,6 +47,11 @@ def fill(template: str, **kv) -> str:
     if left:
         raise ValueError(f"{template}: unfilled placeholders {sorted(set(left))}")
     return text
+
+
+def instances(ext: Path, cell: str, inst: str, nets: dict[str, str], k: int) -> str:
+    """k copies of one instance on the same nets (parallel slices)."""
+    return "\n".join(instance(ext, cell, f"{inst}{i}" if k > 1 else inst, nets) for i in range(k))
 
 
 def instance(ext: Path, cell: str, inst: str, nets: dict[str, str]) -> str:
@@ -187,11 +193,11 @@ def cs_control(cases, temps, load: CsLoad) -> str:
 
 def cs_deck(tech: Technology, ext: Path, cell: str, load: CsLoad, process: str, temps) -> str:
     base = {"VDD": "VDD", "VSS": "VSS"}
-    tran = instance(ext, cell, "T", {**{n: n for n in CS_NETS}, **base})
+    tran = instances(ext, cell, "T", {**{n: n for n in CS_NETS}, **base}, load.slices)
     dc = instance(ext, cell, "D", {**base, "SAMP": "0", "PAR": "VDD", "ANTI": "0", "A": "X", "P": "P2",
                                    "B": "MID", "N": "MID", "VREF": "VDD", "VGND": "0"})
-    ac = [instance(ext, cell, f"C{k}", {**base, "SAMP": "VDD", "PAR": "0", "ANTI": "0", "A": f"A{k}", "B": f"B{k}",
-                                        "P": f"P{k}", "N": f"N{k}", "VREF": "VDD", "VGND": "0"}) for k in (3, 4)]
+    ac = [instances(ext, cell, f"C{k}", {**base, "SAMP": "VDD", "PAR": "0", "ANTI": "0", "A": f"A{k}", "B": f"B{k}",
+                                         "P": f"P{k}", "N": f"N{k}", "VREF": "VDD", "VGND": "0"}, load.slices) for k in (3, 4)]
     dc = "Vmid MID 0 {vdd/2}\n" + dc
     return fill("bench_cs.cir", LIB=tech.lib_line(process), DUT=Path(ext).resolve(), VDD=tech.vdd,
                 VREF=load.vref_msb, DFINE=f"{load.vcm:.6g}", X_TRAN=tran, CCS=f"{load.c_cs_f:.6g}",

@@ -1,4 +1,8 @@
-"""Charge-sharing switch of one CS coarse capacitor (plates A, B) between the comparator inputs P and N.
+"""Charge-sharing switch of one CS coarse unit capacitor (plates A, B) between the comparator inputs P and N.
+
+One switch per unit (a slice): a k-unit group is k slices whose controls are joined, so every group has
+the same time constant and the switches' junctions and wiring scale with the group like its capacitance
+(one switch per group would add the same parasitic to every group and break the binary weights).
 
 Circuit (all lvt, L = 0.35 um; the controller supplies true-polarity SAMP, PAR, ANTI; the cell makes the
 complements with three inverters):
@@ -35,10 +39,10 @@ PINS = ["SAMP", "PAR", "ANTI", "A", "B", "P", "N", "VREF", "VGND", "VDD", "VSS"]
 
 @dataclass(frozen=True)
 class CsParams:
-    w_tg_n_um: float = 16.0     # TG nfet: with the pfet, settles the 8 C_u,cs group at ss/-40 C (bench)
-    nf_tg_n: int = 4
-    w_tg_p_um: float = 32.0     # TG pfet: stronger than the nfet per um in the mid-supply dead zone
-    nf_tg_p: int = 8
+    w_tg_n_um: float = 2.0      # TG nfet of one slice: eight in parallel settle the 8 C_u,cs group at ss/-40 C
+    nf_tg_n: int = 1
+    w_tg_p_um: float = 4.0      # TG pfet: stronger than the nfet per um in the mid-supply dead zone
+    nf_tg_p: int = 1
     w_pre_um: float = 0.42      # precharge: small for little injection; tau ~ 20 ns, 10 tau in the 200 ns
     l_pre_um: float = 0.35      # L = 1 um would cut the ff/85 C leak of the off pfet (V_SG = 0) from ~150 to
                                 # ~1.5 nA but triples its channel charge: 0.3 % precharge error at -40 C
@@ -97,7 +101,7 @@ def bench_load(tech: Technology, cfg, raw: dict) -> CsLoad:
     k = int(raw["group_units"])
     c_cs = k * s["cu_cs_f"]
     return CsLoad(c_cs, c_cs * float(raw["plate_parasitic_rel"]), s["c_total_mcs_f"] + s["cp_in_f"],
-                  2 ** (cfg.y - 2) * s["cu_mcs_f"], k * 2 ** (cfg.y - 1), cfg.vref_msb, s["vcm_v"])
+                  2 ** (cfg.y - 2) * s["cu_mcs_f"], k * 2 ** (cfg.y - 1), cfg.vref_msb, s["vcm_v"], k)
 
 
 def characterise(tech: Technology, cfg, outdir: Path, corners=None, params: CsParams | None = None) -> dict:

@@ -92,14 +92,16 @@ class DacLoad:
 
 
 def dac_load(tech: Technology, x: int, y: int) -> DacLoad:
-    """x-1 CS switch cells (plates cs<j>a/b) and 2(y-1) bottom-plate switch cells (plates bp<j><p|n>)."""
+    """The CS slices (2^(x-2-j) switch cells on plates cs<j>a/b for group j) and 2(y-1) bottom-plate switch
+    cells (plates bp<j><p|n>)."""
     bp, cs = bp_switch.generate(tech), cs_switch.generate(tech)
     inst = []
     for j in range(x - 1):
-        inst.append(place(cs.netlist, f"xcs{j}", {
-            "SAMP": gate_node(f"cs_samp[{j}]"), "PAR": gate_node(f"cs_par[{j}]"), "ANTI": gate_node(f"cs_anti[{j}]"),
-            "A": f"cs{j}a", "B": f"cs{j}b", "P": "vp", "N": "vn", "VREF": "vrefm", "VGND": "vgnd",
-            "VDD": "vdd", "VSS": "0"}, ("A", "B")))
+        for i in range(2 ** (x - 2 - j)):      # one slice per unit; a group's slices share its plates here
+            inst.append(place(cs.netlist, f"xcs{j}_{i}", {
+                "SAMP": gate_node(f"cs_samp[{j}]"), "PAR": gate_node(f"cs_par[{j}]"), "ANTI": gate_node(f"cs_anti[{j}]"),
+                "A": f"cs{j}a", "B": f"cs{j}b", "P": "vp", "N": "vn", "VREF": "vrefm", "VGND": "vgnd",
+                "VDD": "vdd", "VSS": "0"}, ("A", "B")))
     for j in range(y - 1):
         for s in ("p", "n"):
             inst.append(place(bp.netlist, f"xbp{j}{s}", {

@@ -5,7 +5,8 @@ levels) by an AC probe: C = Im(I) / (2 pi f) with 1 V AC on the node and the oth
 The behavioural model's C_p,in is this total minus the MCS weights on the node: it holds the DAC's wiring and
 plate couplings, the off switches' junctions and the comparator's input capacitance, which the readback of
 capacitors alone cannot see (device capacitances are in the transistor models). Each CS plate is probed the
-same way at its precharge level; its total minus the group's weight is the model's plate parasitic.
+same way at its precharge level (a group's slices together); its total minus the group's weight is the
+model's plate parasitic.
 """
 from __future__ import annotations
 
@@ -21,7 +22,7 @@ F_HZ = 1e6
 
 
 def deck(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator: str, comparator_cell: str | None,
-         switch: str, switch_cell: str, lev: Levels, plates: list[tuple[str, str]]) -> str:
+         switch: str, switch_cell: str, lev: Levels, plates: list[tuple[tuple[str, str], ...]]) -> str:
     ctl_high = {p for p in dac.pins if p == "SAMP" or re.fullmatch(r"[PN]CM\d+", p)}
     nets = {"P": "P", "N": "N", "VREFH": "vrefh", "VREFL": "vrefl", "VCM": "vcm", "VDD": "vdd", "VSS": "0"}
     d = [f"* C on P / N at the start of conversion ({process}, {temp_c:g} C)", tech.lib_line(process),
@@ -33,27 +34,33 @@ def deck(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator:
          f"Vpp P_s 0 dc {lev.vin_cm:g} ac 1", "Rpp P_s P 1m", f"Vpn N_s 0 dc {lev.vin_cm:g} ac 0", "Rpn N_s N 1m"]
     nets.update({p: ("hi" if p in ctl_high else "lo") for p in dac.pins if p not in nets})
     d += inline(dac, nets, "dac_")
-    # CS plates: a probe on the plate net inside the DAC, at its precharge level (A at V_REF,MSB, B at 0)
-    probes = [("vpp", "P"), ("vpn", "N")]
-    for k, (a, b) in enumerate(plates):
-        d += [f"Vqa{k} dac_{a} 0 dc {lev.vref_msb:g} ac 0", f"Vqb{k} dac_{b} 0 dc 0 ac 0"]
-        probes += [(f"vqa{k}", a), (f"vqb{k}", b)]
+    # CS plates: a probe on every slice's plate net inside the DAC, at its precharge level (A at V_REF,MSB,
+    # B at 0); a group's A (B) plates are driven together and their currents summed
+    probes = [("P", ["vpp"]), ("N", ["vpn"])]
+    for k, slices in enumerate(plates):
+        for side, col, level in (("a", 0, lev.vref_msb), ("b", 1, 0.0)):
+            srcs = [f"vq{side}{k}_{i}" for i in range(len(slices))]
+            d += [f"{v} dac_{ab[col]} 0 dc {level:g} ac 0" for v, ab in zip(srcs, slices)]
+            probes.append((f"{'AB'[col]}{k}", srcs))
     d += [".control", "set noaskquit"]
-    for i, (src, net) in enumerate(probes):
+    for i, (label, srcs) in enumerate(probes):
         if i:
-            d += [f"alter {probes[i - 1][0]} acmag = 0", f"alter {src} acmag = 1"]
-        d += [f"ac lin 1 {F_HZ:g} {F_HZ:g}", f"let c{i} = abs(imag({src}#branch))/(2*pi*{F_HZ:g})",
-              f"echo CPIN {net} $&c{i}", "destroy all"]
+            d += [f"alter {v} acmag = 0" for v in probes[i - 1][1]]
+        d += [f"alter {v} acmag = 1" for v in srcs]
+        cur = " + ".join(f"{v}#branch" for v in srcs)
+        d += [f"ac lin 1 {F_HZ:g} {F_HZ:g}", f"let c{i} = abs(imag({cur}))/(2*pi*{F_HZ:g})",
+              f"echo CPIN {label} $&c{i}", "destroy all"]
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
 def measure(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator: str, comparator_cell: str | None,
-            switch: str, switch_cell: str, lev: Levels, plates: list[tuple[str, str]], workdir: Path) -> dict[str, float]:
-    """{net: F}: total capacitance on each comparator node (P, N) and on each CS plate."""
+            switch: str, switch_cell: str, lev: Levels, plates: list[tuple[tuple[str, str], ...]], workdir: Path) -> dict[str, float]:
+    """{name: F}: total capacitance on each comparator node (P, N) and on the A and B plates of each CS
+    group k (A<k>, B<k>: all its slices' plates together)."""
     out = ngspice.run(deck(tech, process, temp_c, dac, comparator, comparator_cell, switch, switch_cell, lev, plates),
                       workdir, "cpin")
     got = {m.group(1): float(m.group(2)) for m in re.finditer(r"^CPIN\s+(\S+)\s+(\S+)", out, re.M)}
-    if set(got) != {"P", "N", *(p for ab in plates for p in ab)}:
+    if set(got) != {"P", "N", *(f"{s}{k}" for k in range(len(plates)) for s in "AB")}:
         raise ngspice.NgspiceError(f"C on P/N not reported (see {workdir}/cpin.log)")
     return got

@@ -39,7 +39,7 @@ class Bench:
     lev: adc.Levels
     t_step: float
     cfg_path: str
-    plates: tuple[tuple[str, str], ...]      # CS plate nets (A, B), probed by the C measurement
+    plates: tuple[tuple[tuple[str, str], ...], ...]   # CS slice plates (A, B) per group, probed by the C measurement
 
 
 def _sha(*parts: str) -> str:

@@ -132,8 +132,8 @@ def _chunks(corner: Corner, tag: str, codes: list[int], size: int, vins, noisy: 
 
 def model_for(cfg: Config, w: W.DacWeights, prep: dict, ideal: bool, refs: dict):
     cp = prep["c_node_ideal_f" if ideal else "c_node_f"]
-    w2 = replace(w, cpa=[cp[a] - c for (a, _), c in zip(w.plates_cs, w.c_cs)],
-                 cpb=[cp[b] - c for (_, b), c in zip(w.plates_cs, w.c_cs)])
+    w2 = replace(w, cpa=[cp[f"A{k}"] - c for k, c in enumerate(w.c_cs)],
+                 cpb=[cp[f"B{k}"] - c for k, c in enumerate(w.c_cs)])
     return C.model_dac(cfg.architecture, cfg.n, w2, cp, cfg.vref_msb, refs["vref_lsb_v"], refs["vcm_v"])
 
 

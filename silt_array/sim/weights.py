@@ -2,9 +2,10 @@
 
 Groups are found from the devices, not from net names: an MCS group is the set of MiM units between a
 comparator node (P/N) and one bottom-plate net; the control port that connects that net to VREFL names its
-index. A CS group is the set of MiM units between a plate pair (A, B); A is the plate a PMOS joins to VREFH
-(precharge), and the port that connects A to P (PAR) names its index. Weights are plate-to-plate capacitance
-(MiM model value + extracted coupling); plate parasitics are everything else on the plate (to AC ground).
+index. A CS group is the set of slices whose plate A the port PAR<k> connects to P; each slice is a MiM unit
+between its own plates (A, B), and ANTI<k> must connect the same B to P. A group's weight is the
+capacitance between its A plates and its B plates (MiM model value + extracted coupling); its plate
+parasitics are everything else on those plates except the group's own plates (to AC ground).
 """
 from __future__ import annotations
 
@@ -25,7 +26,7 @@ class DacWeights:
     bottoms: dict[str, list[str]]     # side -> bottom-plate net per group (MSB first), dummy last
     c_cs: list[float]                 # MSB first
     units_cs: list[int]
-    plates_cs: list[tuple[str, str]]  # (A, B) per CS group, MSB first
+    plates_cs: list[tuple[tuple[str, str], ...]]  # (A, B) of every slice per CS group, MSB first
     cpa: list[float]
     cpb: list[float]
     cp_dac: dict[str, float]          # P / N: DAC capacitance on the node that is not a MCS weight (F)
@@ -43,13 +44,20 @@ def _mims(sub: Subckt, tech: Technology) -> list[Element]:
     return [e for e in sub.elements if e.name[0].upper() == "X" and e.ref == tech.devices["mim"]]
 
 
+def _switched_all(mos: list[Element], gate: str, to: str) -> list[str]:
+    """The nets devices gated by `gate` connect to `to` (drain/source), sorted."""
+    out = {(s if d == to else d) for d, g, s in (e.nodes[:3] for e in mos) if g == gate and to in (d, s)}
+    if not out:
+        raise ValueError(f"no device gated by {gate} touching {to}")
+    return sorted(out)
+
+
 def _switched(mos: list[Element], gate: str, to: str) -> str:
-    """The net a device gated by `gate` connects to `to` (drain/source)."""
-    for e in mos:
-        d, g, s = e.nodes[:3]
-        if g == gate and to in (d, s):
-            return s if d == to else d
-    raise ValueError(f"no device gated by {gate} touching {to}")
+    """The one net a device gated by `gate` connects to `to`."""
+    nets = _switched_all(mos, gate, to)
+    if len(nets) != 1:
+        raise ValueError(f"{gate} connects {len(nets)} nets to {to}: {nets}")
+    return nets[0]
 
 
 def read(tech: Technology, sub: Subckt, y: int, x: int) -> DacWeights:
@@ -72,15 +80,19 @@ def read(tech: Technology, sub: Subckt, y: int, x: int) -> DacWeights:
     pairs = Counter(frozenset(e.nodes[:2]) for e in mims if not set(e.nodes[:2]) & {"P", "N", "VSS"})
     plates, c_cs, u_cs, cpa, cpb = [], [], [], [], []
     for k in range(x - 1):
-        a = _switched(mos, f"PAR{k}", "P")
-        b = next(iter(next(p for p in pairs if a in p) - {a}))
-        if _switched(mos, f"ANTI{k}", "P") != b:
-            raise ValueError(f"CS group {k}: ANTI{k} does not connect {b} to P")
-        plates.append((a, b))
-        u_cs.append(pairs[frozenset((a, b))])
-        c_cs.append(between(caps, a, b))
-        cpa.append(net_total(caps, a, exclude={b}))
-        cpb.append(net_total(caps, b, exclude={a}))
+        slices = []
+        for a in _switched_all(mos, f"PAR{k}", "P"):
+            b = next(iter(next(p for p in pairs if a in p) - {a}))
+            slices.append((a, b))
+        bs = sorted(b for _, b in slices)
+        if _switched_all(mos, f"ANTI{k}", "P") != bs:
+            raise ValueError(f"CS group {k}: ANTI{k} does not connect its B plates {bs} to P")
+        A, B = {a for a, _ in slices}, set(bs)
+        plates.append(tuple(slices))
+        u_cs.append(sum(pairs[frozenset(ab)] for ab in slices))
+        c_cs.append(sum(between(caps, a, b) for a in A for b in B))
+        cpa.append(sum(net_total(caps, a, exclude=A | B) for a in A))
+        cpb.append(sum(net_total(caps, b, exclude=A | B) for b in B))
     want = [2 ** (x - 2 - k) for k in range(x - 1)]
     if u_cs != want:
         raise ValueError(f"CS unit counts {u_cs} (MSB first), expected {want}")
@@ -88,11 +100,12 @@ def read(tech: Technology, sub: Subckt, y: int, x: int) -> DacWeights:
     return DacWeights(c_mcs, u_mcs, bots, c_cs, u_cs, plates, cpa, cpb, cp)
 
 
-def scale_group_mim(sub: Subckt, tech: Technology, nets: tuple[str, str], w_scale: float) -> Subckt:
-    """Planted fault: every MiM unit between `nets` drawn with W x w_scale."""
+def scale_group_mim(sub: Subckt, tech: Technology, slices: tuple[tuple[str, str], ...], w_scale: float) -> Subckt:
+    """Planted fault: every MiM unit of a group (between the plates of one of its slices) drawn with W x w_scale."""
+    pairs = {frozenset(ab) for ab in slices}
     out = []
     for e in sub.elements:
-        if e.name[0].upper() == "X" and e.ref == tech.devices["mim"] and set(e.nodes[:2]) == set(nets):
+        if e.name[0].upper() == "X" and e.ref == tech.devices["mim"] and frozenset(e.nodes[:2]) in pairs:
             w = e.param("w")
             e = Element(e.name, e.nodes, e.ref, tuple(f"w={w * w_scale:.6g}" if t.lower().startswith("w=") else t
                                                        for t in e.params))

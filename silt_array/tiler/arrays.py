@@ -14,9 +14,10 @@ Fine (MCS) array, one side, bottom to top:
     channel              the TOP bus (met4) that joins the column trunks, between met3 and met5 shield fill,
                          leaving the array on its east edge
     N dummy row
-Coarse (CS) array: one row (every unit's trunk is its own plate A, so no two units may share a column);
-plate A leaves through the trunk's south end and a via stack in the channel under the row, plate B through
-the same BOT stub and track as above; one met3 line per plate (A0, B0, A1, ...) below the ring.
+Coarse (CS) array: one row of slices, a dummy between two active units (every unit's trunk is its own
+plate A, and every unit gets its own switch, wider than a unit); plate A leaves through the trunk's south
+end and a via stack in the channel under the row, plate B through the same BOT stub as above; each plate
+drops on its own met1 track to a landing pin below the ring. No plate line is shared by two units.
 """
 from __future__ import annotations
 
@@ -94,6 +95,7 @@ class Array:
     top_segments: list[dict] = field(default_factory=list)   # comparator-side routing (fine arrays)
     plate_segments: list[dict] = field(default_factory=list)
     pitch: tuple[int, int] = (0, 0)                          # unit pitch (nm)
+    drops: dict[str, int] = field(default_factory=dict)      # CS slice plate net -> x of its met1 drop
 
     @property
     def pitch_area_um2(self) -> float:
@@ -223,56 +225,79 @@ def fine_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, unit: 
                  (ug.qx, ug.qy))
 
 
+def slice_net(plate: str, group: int, index: int) -> str:
+    """Plate net of one coarse slice: A/B, group (0 = MSB), index of the unit within its group."""
+    return f"{plate}{group}_{index}"
+
+
 def cs_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, unit: Cell, dummy: Cell,
              plan: Plan) -> Array:
-    """The CS coarse array in one row. Pins: A0.., B0.. (plates of group k), VSS."""
+    """The CS coarse array in one row of slices: every unit has its own plate nets A<k>_<i>, B<k>_<i>
+    (group k, i-th unit), and a dummy unit sits between two active ones, so that each unit's own switch
+    (wider than a unit) fits under it at twice the unit pitch. Plate A leaves through the trunk's south
+    end and a via stack in the channel under the row, plate B through the BOT stub; both drop on met1 to a
+    via stack at their landing level below the ring (A above B). Labels name the plate nets, so a layout
+    check can read the groups back. Pins: A<k>_<i>, B<k>_<i>, VSS."""
     if plan.rows != 1:
         raise ValueError(f"{name}: the CS array is one row (each unit's trunk is its own plate A)")
     ug = UnitGeom.of(tech, unit, rules)
     u, d = import_cell(ly, unit.top), import_cell(ly, dummy.top)
     cell = ly.create_cell(name)
     cv = Canvas(tech, ly, cell, rules)
-    C, G = plan.cols, len(plan.counts)
-    nets = [f"{p}{k}" for k in range(G) for p in "AB"]
+    C = 2 * plan.cols - 1                    # active columns 1, 3, .. with dummies between them
     s4, tw = rules.wide[4], ug.trunk[1] - ug.trunk[0]
     ch = 2 * s4 + tw
     y_row = ug.py + ch
     y_top = y_row + ug.py + s4
     W = (C + 2) * ug.qx - ug.gx
+    col = lambda c: 2 * c + 1  # noqa: E731  (plan column -> array column inside the ring)
+    active = {col(c) for (_, c) in plan.slots}
     body = []
     for (r, c) in _ring(1, C):
         y = 0 if r == 0 else y_top if r == 2 else y_row
         cv.place(d, kdb.Trans(c * ug.qx, y))
         body.append(f"XD{r}_{c} VSS {dummy.name}")
+    for c in range(1, C + 1):
+        if c not in active:
+            cv.place(d, kdb.Trans(c * ug.qx, y_row))
+            body.append(f"XD1_{c} VSS {dummy.name}")
     for (_, c), g in sorted(plan.slots.items()):
-        cv.place(u, kdb.Trans((c + 1) * ug.qx, y_row))
+        cv.place(u, kdb.Trans(col(c) * ug.qx, y_row))
     _close_gaps(cv, ug)
-    lines, lw, _ = _lines(cv, nets, W)
+    lw, pitch = line_geometry(rules)
+    y_a = -(rules.wide[3] + lw // 2)
+    y_b = y_a - pitch
     yc = ug.py + s4 + tw // 2
-    pads3, units, plate = [], [], []
+    pads3, units, plate, pins, drops = [], [], [], [], {}
     b_slot = ug.slots(rules)[0]
+    seen: dict[int, int] = {}
     for (_, c), g in sorted(plan.slots.items()):
-        x0 = (c + 1) * ug.qx
-        body.append(f"XU0_{c} A{g} B{g} VSS {unit.name}")
-        units.append({"x_um": (x0 + ug.px / 2) / 1000, "y_um": (y_row + ug.py / 2) / 1000, "label": g,
-                      "net": f"A{g}"})
-        # plate A: trunk extension into the channel, via stack down to a met1 track
+        i = seen[g] = seen.get(g, -1) + 1
+        na, nb = slice_net("A", g, i), slice_net("B", g, i)
+        x0 = col(c) * ug.qx
+        body.append(f"XU0_{col(c)} {na} {nb} VSS {unit.name}")
+        units.append({"x_um": (x0 + ug.px / 2) / 1000, "y_um": (y_row + ug.py / 2) / 1000, "label": g, "net": na})
+        # plate A: trunk extension into the channel, via stack down to a met1 drop
         xa = x0 + ug.trunk_c
         cv.metal(4, kdb.Box(x0 + ug.trunk[0], yc - tw // 2, x0 + ug.trunk[1], y_row))
         cv.via(1, 4, xa, yc)
         pads3.append(kdb.Box(xa, yc, xa, yc).enlarged(rules.stack_pad(3, 1, 4) // 2))
-        cv.wire(1, xa, lines[f"A{g}"], xa, yc, rules.pad[(1, 1)])
-        cv.via(1, 3, xa, lines[f"A{g}"])
-        # plate B: BOT stub, track
         yb = _bot_stub(cv, ug, x0, y_row, b_slot)
         xb = x0 + b_slot
-        cv.wire(1, xb, lines[f"B{g}"], xb, yb, rules.pad[(1, 1)])
-        cv.via(1, 3, xb, lines[f"B{g}"])
-        plate += [{"net": f"A{g}", "layer": "met1", "length_um": (yc - lines[f'A{g}']) / 1000},
-                  {"net": f"B{g}", "layer": "met1", "length_um": (yb - lines[f'B{g}']) / 1000}]
+        for net, x, y0, y1 in ((na, xa, yc, y_a), (nb, xb, yb, y_b)):
+            cv.wire(1, x, y1, x, y0, rules.pad[(1, 1)])
+            cv.via(1, 3, x, y1)
+            # the landing pin: a stub of line width running east (where the block's landing continues),
+            # long enough for met3 minimum area
+            run = max(lw, -(-rules.min_side[3] ** 2 // lw // 10) * 10)
+            cv.pin(3, net, kdb.Box(x - lw // 2, y1 - lw // 2, x - lw // 2 + run, y1 + lw // 2))
+            drops[net] = x
+            plate.append({"net": net, "layer": "met1", "length_um": (y0 - y1) / 1000})
+        pins += [na, nb]
     _fills(cv, W, ug.py, ug.py + ch, pads3)
     _fills(cv, W, y_row + ug.py, y_top)
     cv.pin(5, "VSS", kdb.Box(0, y_top, ug.px, y_top + ug.py))
-    pins = [*nets, "VSS"]
-    return Array(cell, _subckt(name, pins, body), pins, lines, lw, W, units, len(_ring(1, C)), [], plate,
-                 (ug.qx, ug.qy))
+    pins.append("VSS")
+    lines = {n: (y_a if n.startswith("A") else y_b) for n in drops}
+    return Array(cell, _subckt(name, pins, body), pins, lines, lw, W, units, len(_ring(1, C)) + C - len(active),
+                 [], plate, (ug.qx, ug.qy), drops)

@@ -8,9 +8,10 @@ MCS block (one side), bottom to top:
 Ports: TOP VREFL VCM VDD VSS REF0.. CM0.. GND0..
 
 CS block, top to bottom:
-    array (cs_array)          with its plate lines A<k>, B<k>
-    control lines (met3)      SAMP PAR<k> ANTI<k> VREFH VSS VDD, pins on the west edge
-    charge-sharing switch row one cs_switch per group
+    array (cs_array)          with each unit's plate drops A<k>_<i>, B<k>_<i>, joined to its own switch by
+                              short met3 landings (no plate line is shared: the weights stay binary)
+    control lines (met3)      SAMP PAR<k> ANTI<k> VREFH, pins on the west edge
+    charge-sharing switch row one cs_switch per unit (a slice: unit, switch and their private landings)
     comparator lines (met5)   N, then P, over a met3 VSS plane; P pin west, N pin east
 Ports: P N VREFH VDD VSS SAMP PAR0.. ANTI0..
 
@@ -118,16 +119,6 @@ def pack(intervals: dict[str, tuple[int, int]], space: int) -> dict[str, int]:
     return out
 
 
-def _split_row(tech, ly: kdb.Layout, swc: kdb.Cell, G: int, xc: int, half: int, y_top: int) -> Row:
-    """The switch row in two halves either side of x = xc, `half` clear of it, cells upside down."""
-    w = plan_row(tech, ly, swc, 1, 0, 0).box.width()
-    gap = row_gap(tech, ly, swc)
-    nl = (G + 1) // 2
-    left = plan_row(tech, ly, swc, nl, xc - half - nl * w - (nl - 1) * gap, y_top, flip=True)
-    right = plan_row(tech, ly, swc, G - nl, xc + half, y_top, flip=True)
-    return Row(left.trans + right.trans, left.tracks + right.tracks, left.box + right.box, left.spans + right.spans)
-
-
 def spine_half(tech, rules: Rules, ly: kdb.Layout, sw: kdb.Cell) -> int:
     """Half-width of a gap beside `sw` (right edge) that takes a met1-met4 via stack on the centre line."""
     bb = sw.bbox()
@@ -139,8 +130,23 @@ def spine_half(tech, rules: Rules, ly: kdb.Layout, sw: kdb.Cell) -> int:
     return (need + 9) // 10 * 10
 
 
+def _slice_row(tech, ly: kdb.Layout, swc: kdb.Cell, arr: Array, half: int, y_top: int) -> Row:
+    """One switch per coarse unit, upside down, each centred one unit pitch east of its unit (slices are
+    translates of each other); the gaps between switches then fall on the active columns, the array's
+    centre among them, where the VDD spine needs `half` either side."""
+    xs = sorted(u["x_um"] for u in arr.units)
+    qx = arr.pitch[0]
+    bb = swc.bbox()
+    x0 = round(xs[0] * 1000) + qx - bb.width() // 2
+    row = plan_row(tech, ly, swc, len(xs), x0, y_top, flip=True, pitch=2 * qx)
+    xc = arr.width // 2
+    if any(b.left < xc + half and b.right > xc - half for b in (bb.transformed(t) for t in row.trans)):
+        raise ValueError("the coarse slice switches leave no gap for the VDD spine on the centre line")
+    return row
+
+
 def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell) -> Block:
-    G = len([p for p in arr.pins if p.startswith("A")])
+    G = len({u["label"] for u in arr.units})
     cell = ly.create_cell(name)
     cv = Canvas(tech, ly, cell, rules)
     cv.place(arr.cell, kdb.Trans(0, 0))
@@ -150,32 +156,32 @@ def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell
     xc = arr.width // 2
     half = spine_half(tech, rules, ly, swc)
     keep = (xc - rules.pad[(3, 4)] // 2, xc + rules.pad[(3, 4)] // 2)    # the VDD spine climbs here
-    probe = _split_row(tech, ly, swc, G, xc, half, 0)
+    probe = _slice_row(tech, ly, swc, arr, half, 0)
     base = min(0, probe.box.left)
     x_strap, x_left = base - 1000, base - 2000
-    x_right = arr.width - x_left
+    x_right = max(arr.width, probe.box.right) - x_left
+    slices = sorted(zip(arr.units, probe.tracks), key=lambda ut: ut[0]["x_um"])
+    group = [u["label"] for u, _ in slices]
+    plates = [(u["net"], "B" + u["net"][1:]) for u, _ in slices]
 
     def routes(ys: dict[str, int], y_vgnd: int, y_p: int, y_n: int) -> list[dict[str, Route]]:
-        return [{"SAMP": Route("SAMP", True, ys["SAMP"]), "PAR": Route(f"PAR{k}", True, ys[f"PAR{k}"]),
-                 "ANTI": Route(f"ANTI{k}", True, ys[f"ANTI{k}"]), "VREF": Route("VREFH", True, ys["VREFH"]),
-                 "VGND": Route("VSS", False, y_vgnd), "A": Route(f"A{k}", True, arr.lines[f"A{k}"]),
-                 "B": Route(f"B{k}", True, arr.lines[f"B{k}"]), "P": Route("P", False, y_p, metal=5),
-                 "N": Route("N", False, y_n, metal=5)} for k in range(G)]
+        return [{"SAMP": Route("SAMP", True, ys["SAMP"]), "PAR": Route(f"PAR{g}", True, ys[f"PAR{g}"]),
+                 "ANTI": Route(f"ANTI{g}", True, ys[f"ANTI{g}"]), "VREF": Route("VREFH", True, ys["VREFH"]),
+                 "VGND": Route("VSS", False, y_vgnd), "A": Route(a, True, arr.lines[a]),
+                 "B": Route(b, True, arr.lines[b]), "P": Route("P", False, y_p, metal=5),
+                 "N": Route("N", False, y_n, metal=5)} for g, (a, b) in zip(group, plates)]
 
-    # control lines: switches of the west half take their controls west, the others east; SAMP and VREFH
-    # (all switches) west. Lines that do not overlap share a track.
+    # control lines: every group has slices across the whole row, so all leave on the west edge;
+    # lines that do not overlap share a track
     xs = [stub_x(t, r, rules, keep, sp) for t, r, sp in zip(probe.tracks, routes({n: 0 for n in _ctl(G)}, 0, 0, 0),
                                                           probe.spans)]
     h = lw // 2
-    iv = {n: (x_left, max(x[p] for x in xs) + h) for n, p in (("SAMP", "SAMP"), ("VREFH", "VREF"))}
-    for k, x in enumerate(xs):
-        west = k < (G + 1) // 2
-        for p in ("PAR", "ANTI"):
-            iv[f"{p}{k}"] = (x_left, x[p] + h) if west else (x[p] - h, x_right)
+    iv = {n: (x_left, max(x[p] for x, g in zip(xs, group) if p in ("SAMP", "VREF") or g == int(n[len(p):])) + h)
+          for n, p in [("SAMP", "SAMP"), ("VREFH", "VREF"), *((f"{q}{k}", q) for q in ("PAR", "ANTI") for k in range(G))]}
     track = pack(iv, s3)
-    y0 = min(arr.lines.values())
-    ys = {n: y0 - (k + 1) * pitch for n, k in track.items()}
-    row = _split_row(tech, ly, swc, G, xc, half, min(ys.values()) - lw // 2 - s3)
+    y0 = min(arr.lines.values()) - lw // 2 - s3
+    ys = {n: y0 - lw // 2 - k * pitch for n, k in track.items()}
+    row = _slice_row(tech, ly, swc, arr, half, min(ys.values()) - lw // 2 - s3)
     place_row(cv, swc, row)
     # comparator lines (met5) just under the row over a met3 VSS plane; P lowest, clear of the met5 below
     m5, w5 = rules.space[5], rules.width[5]
@@ -187,8 +193,11 @@ def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell
     segs = route_row(cv, row, routes(ys, y_vgnd, y_p, y_n), keep)
     for n, (lo, hi) in iv.items():
         cv.metal(3, kdb.Box(lo, ys[n] - h, hi, ys[n] + h))
-    for n, y in arr.lines.items():     # plate lines reach switches beyond the array
-        cv.metal(3, kdb.Box(min(0, row.box.left), y - h, max(arr.width, row.box.right), y + h))
+    for sg in segs:                    # each slice's own landings: plate drop to switch stub
+        if sg["pin"] in ("A", "B"):
+            x0, x1 = sorted((arr.drops[sg["net"]], sg["x"]))
+            cv.metal(3, kdb.Box(x0 - h, arr.lines[sg["net"]] - h, x1 + h, arr.lines[sg["net"]] + h))
+            sg["length_um"] += (x1 - x0) / 1000
     cv.metal(3, kdb.Box(x_left, bottom, x_right, plane_top))
     for y, net in ((y_p, "P"), (y_n, "N")):
         cv.metal(5, kdb.Box(x_left, y - w5 // 2, x_right, y + w5 // 2))
@@ -200,8 +209,7 @@ def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell
     cv.via(3, 4, x_strap, y_vgnd)
     cv.metal(1, kdb.Box(x_strap, vss_rail.bottom, vss_rail.left, vss_rail.top))
     cv.via(1, 4, x_strap, vss_rail.center().y)
-    pins = {n: (3, kdb.Box(lo, ys[n] - h, lo + lw, ys[n] + h) if lo == x_left else
-                kdb.Box(hi - lw, ys[n] - h, hi, ys[n] + h)) for n, (lo, hi) in iv.items()}
+    pins = {n: (3, kdb.Box(lo, ys[n] - h, lo + lw, ys[n] + h)) for n, (lo, hi) in iv.items()}
     pins["P"] = (5, kdb.Box(x_left, y_p - w5 // 2, x_left + w5, y_p + w5 // 2))
     pins["N"] = (5, kdb.Box(x_right - w5, y_n - w5 // 2, x_right, y_n + w5 // 2))
     pins["VDD"] = (1, kdb.Box(xc - h, vdd_rail.bottom, xc + h, vdd_rail.top))
@@ -209,7 +217,8 @@ def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell
     _pins_of(cv, pins)
     ports = ["P", "N", "VREFH", "VDD", "VSS", "SAMP"] + [f"PAR{k}" for k in range(G)] + [f"ANTI{k}" for k in range(G)]
     body = [f"XA {' '.join(arr.pins)} {arr.cell.name}"]
-    body += [f"XS{k} SAMP PAR{k} ANTI{k} A{k} B{k} P N VREFH VSS VDD VSS {sw.name}" for k in range(G)]
+    body += [f"XS{i} SAMP PAR{g} ANTI{g} {a} {b} P N VREFH VSS VDD VSS {sw.name}"
+             for i, (g, (a, b)) in enumerate(zip(group, plates))]
     net = "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]) + "\n"
     lines = {"P": (5, y_p, w5), "N": (5, y_n, w5), **{n: (3, ys[n], lw) for n in iv}}
     return Block(cell, net, ports, pins, lines, x_right, arr, row.box, segs, x_left, bottom)

@@ -128,16 +128,20 @@ class Row:
 
 
 def plan_row(tech: Technology, ly: kdb.Layout, child: kdb.Cell, n: int, x0: int, y_top: int,
-             flip: bool = False) -> Row:
-    """n copies of `child` from x0 to the right with their bounding-box tops at y_top (nothing drawn yet);
-    flip mirrors them upside down (VDD rail at the bottom)."""
+             flip: bool = False, pitch: int | None = None) -> Row:
+    """n copies of `child` from x0 to the right with their bounding-box tops at y_top (nothing drawn yet),
+    abutted at the row gap or at `pitch` (box left to box left); flip mirrors them upside down (VDD rail at
+    the bottom)."""
     bb = child.bbox()
-    gap = row_gap(tech, ly, child)
+    step = bb.width() + row_gap(tech, ly, child)
+    if pitch is not None and pitch < step:
+        raise ValueError(f"row pitch {pitch} nm below the cell width plus row gap {step} nm")
+    step = pitch or step
     trk = tracks(tech, ly, child)
     m3 = child.bbox_per_layer(ly.layer(*tech.layers["met3"]))
     trans, placed, box, spans = [], [], kdb.Box(), []
     for i in range(n):
-        x = x0 + i * (bb.width() + gap) - bb.left
+        x = x0 + i * step - bb.left
         t = kdb.Trans(kdb.Trans.M0, kdb.Vector(x, y_top + bb.bottom)) if flip else kdb.Trans(x, y_top - bb.top)
         trans.append(t)
         placed.append({p: b.transformed(t) for p, b in trk.items()})

@@ -124,10 +124,10 @@ def area_report(cfg, dac: Dac) -> dict:
     ly = dac.layout
     pitch = lambda a: a.pitch_area_um2  # noqa: E731
     sw = {k: ly.cell(v).dbbox().area() for k, v in dac.cells_sw.items()}
-    G_f, G_c = cfg.y - 1, cfg.x - 1
+    G_f = cfg.y - 1
     parts = {"coarse": len(ca.units) * pitch(ca), "fine": 2 * len(fa.units) * pitch(fa),
              "dummies": 2 * fa.dummies * pitch(fa) + ca.dummies * pitch(ca),
-             "switches": 2 * G_f * sw["mcs"] + G_c * sw["cs"]}
+             "switches": 2 * G_f * sw["mcs"] + len(ca.units) * sw["cs"]}
     bb = dac.top.dbbox()
     total = bb.area()
     parts["routing"] = total - sum(parts.values())

@@ -10,13 +10,15 @@ Extraction and LVS cannot see these faults, so they are checked from the geometr
              on their metal or the metals above and below (no bottom-plate or control route)
 
 Recognition uses shapes and connectivity only: a unit is a capm rectangle; it is a dummy when its top
-plate (met4 over capm) and bottom plate (met3 under capm) are one net; its group is its bottom-plate net;
+plate (met4 over capm) and bottom plate (met3 under capm) are one net; its group is its bottom-plate net, or
+for a coarse slice (own plates per unit) the group its plate label B<k>_<i> names;
 an array is a cluster of units at unit pitch; a comparator-side array is one whose active units all share
 one top-plate net. The expected shield of a W x L unit is taken from the unit generator itself (the boxes
 of silt_array.cells.mim_unit that are neither plate, trunk nor BOT pad), so it follows the cell's design.
 """
 from __future__ import annotations
 
+import re
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,6 +35,7 @@ TOP_LAYERS = ("met4", "via4", "met5")     # where a comparator-input net may run
 CLUSTER = 1.25                             # neighbours: centres within this many unit sizes
 TOL_NM = 10                                # centroid tolerance (2 grid steps)
 SWITCH_CLOSE = 5000                        # nm
+SLICE = re.compile(r"B(\d+)_\d+")          # plate label of a coarse slice: group, index in the group
 
 
 @dataclass
@@ -41,6 +44,7 @@ class Unit:
     outer: kdb.Box
     top: int            # net ids (L2N cluster ids)
     bot: int
+    group: int | str = -1   # capacitor group: the bottom-plate net, or the group a slice label names
 
     @property
     def active(self) -> bool:
@@ -135,8 +139,11 @@ def find_units(tech: Technology, ly: kdb.Layout, top: kdb.Cell, l2n, lay, refs: 
         if key not in refs:
             refs[key] = reference(tech, b.width() / 1000, b.height() / 1000)
         c = b.center()
-        units.append(Unit(b, refs[key].outer.moved(b.left, b.bottom), _net_id(l2n, lay["met4"], c, nets),
-                          _net_id(l2n, lay["met3"], c, nets)))
+        bot = _net_id(l2n, lay["met3"], c, nets)
+        names = (nets[bot].name or "").split(",") if bot in nets else []
+        m = next((m for m in map(SLICE.fullmatch, names) if m), None)
+        units.append(Unit(b, refs[key].outer.moved(b.left, b.bottom), _net_id(l2n, lay["met4"], c, nets), bot,
+                          f"B{m.group(1)}" if m else bot))
     return units
 
 
@@ -226,7 +233,7 @@ def centroid_check(arr: list[Unit], grad_per_um: tuple[float, float] = (1e-4, 1e
     cy = sum(u.centre[1] for u in act) / len(act)
     groups = defaultdict(list)
     for u in act:
-        groups[u.bot].append(u.centre)
+        groups[u.group].append(u.centre)
     rows, odd = [], []
     for pts in sorted(groups.values(), key=len, reverse=True):
         n = len(pts)
@@ -246,13 +253,13 @@ def centroid_check(arr: list[Unit], grad_per_um: tuple[float, float] = (1e-4, 1e
 
 def mirror_check(a: list[Unit], b: list[Unit]) -> dict:
     """b is a mirrored a about a vertical line: same group sizes at mirrored positions."""
-    size = lambda arr: {u.bot: sum(1 for v in arr if v.active and v.bot == u.bot) for u in arr if u.active}  # noqa: E731
+    size = lambda arr: {u.group: sum(1 for v in arr if v.active and v.group == u.group) for u in arr if u.active}  # noqa: E731
     sa, sb = size(a), size(b)
     xa = [u.centre[0] for u in a]
     xb = [u.centre[0] for u in b]
     axis2 = min(xa) + max(xb) if min(xb) > max(xa) else min(xb) + max(xa)
     key = lambda u, s, mirror: (round((axis2 - u.centre[0]) if mirror else u.centre[0]), round(u.centre[1]),  # noqa: E731
-                                s.get(u.bot, 0) if u.active else 0)
+                                s.get(u.group, 0) if u.active else 0)
     ka = sorted(key(u, sa, True) for u in a)
     kb = sorted(key(u, sb, False) for u in b)
     diff = [(p, q) for p, q in zip(ka, kb) if abs(p[0] - q[0]) > TOL_NM or p[1:] != q[1:]]
