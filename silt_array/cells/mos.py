@@ -298,6 +298,18 @@ def _track_order(stubs_n: list[tuple[str, int]], stubs_p: list[tuple[str, int]],
     return order
 
 
+def _check_order(stubs_n, stubs_p, order: list[str], nets: list[str], clear: int) -> None:
+    """Raise ValueError unless `order` (bottom to top) lists every net once and puts each nfet-row stub's
+    track below the track of any other net's pfet-row stub at a close x."""
+    if sorted(order) != sorted(nets):
+        raise ValueError(f"track order {order} does not list the nets {nets}")
+    pos = {n: i for i, n in enumerate(order)}
+    for na, xa in stubs_n:
+        for nb, xb in stubs_p:
+            if na != nb and abs(xa - xb) < clear and pos[na] > pos[nb]:
+                raise ValueError(f"track order: {na} must lie below {nb}")
+
+
 def _terminals(row: list[Placed], rail: str, vdd: str, vss: str, cell: str) -> list[tuple[str, str, Placed]]:
     """(net, terminal, device) of every gate/source/drain that needs a channel track."""
     out = []
@@ -312,22 +324,30 @@ def _terminals(row: list[Placed], rail: str, vdd: str, vss: str, cell: str) -> l
     return out
 
 
-def _offset_pfet_row(tn, tp, nets, clear: int, step: int = 100, tries: int = 40) -> tuple[int, list[str]]:
-    """Smallest x shift of the pfet row (in `step` dbu) whose stubs give an acyclic track order."""
+def _offset_pfet_row(tn, tp, nets, clear: int, step: int = 100, tries: int = 40,
+                     order: list[str] | None = None) -> tuple[int, list[str]]:
+    """Smallest x shift of the pfet row (in `step` dbu) whose stubs give an acyclic track order (or, with
+    `order`, whose stubs admit that order)."""
     xn = [(n, p.geo.access[t].x) for n, t, p in tn]
     for k in range(tries):
+        xp = [(n, p.geo.access[t].x + k * step) for n, t, p in tp]
         try:
-            return k * step, _track_order(xn, [(n, p.geo.access[t].x + k * step) for n, t, p in tp], nets, clear)
+            if order is not None:
+                _check_order(xn, xp, order, nets, clear)
+                return k * step, list(order)
+            return k * step, _track_order(xn, xp, nets, clear)
         except ValueError:
             continue
     raise ValueError("channel routing: no pfet-row offset gives an acyclic track order; reorder devices")
 
 
 def compose(tech: Technology, name: str, ndevs: list[Dev], pdevs: list[Dev], pins: list[str],
-            vdd: str = "VDD", vss: str = "VSS"):
+            vdd: str = "VDD", vss: str = "VSS", tracks: list[str] | None = None):
     """Layout + reference netlist of a two-row cell (a silt_array.cells.common.Cell).
 
-    Pins: signal nets are labelled on their met3 track, the rails on the met1 tap strips."""
+    Pins: signal nets are labelled on their met3 track, the rails on the met1 tap strips. `tracks` fixes the
+    channel's track order (bottom to top) instead of the automatic one, e.g. to balance couplings; it must
+    respect the stubs' vertical constraints (ValueError otherwise)."""
     from .common import Cell
     r = lambda n: nm(tech, tech.rule(n))  # noqa: E731
     pad = via1_pad(tech)
@@ -337,7 +357,7 @@ def compose(tech: Technology, name: str, ndevs: list[Dev], pdevs: list[Dev], pin
     prow = _row(tech, pdevs, mirror=True, gap=2 * r("m1.2"))
     tn, tp = _terminals(nrow, vss, vdd, vss, name), _terminals(prow, vdd, vdd, vss, name)
     nets = sorted({n for n, _, _ in tn + tp})
-    dx, order = _offset_pfet_row(tn, tp, nets, access_pitch(tech))
+    dx, order = _offset_pfet_row(tn, tp, nets, access_pitch(tech), order=tracks)
     for p in prow:
         p.geo = p.geo.transformed(kdb.Trans(dx, 0))
     y0 = max(p.geo.bbox().top for p in nrow) + pitch3
