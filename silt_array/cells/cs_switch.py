@@ -8,10 +8,34 @@ Circuit (all lvt, L = 0.35 um; the controller supplies true-polarity SAMP, PAR, 
 complements with three inverters):
   MPA  p  A-VREF  gate SAMP_B     sampling: A precharged to V_REF,MSB = 1.2 V (V_SG = 1.2 V at every V_A)
   MNB  n  B-VGND  gate SAMP       sampling: B to the reference ground (V_GS = 1.2 V)
+  MDB  n  B-B     gate SAMP_B     dummy (drain = source = B): turns on when MNB has opened
   TG A-P (PAR, PAR_B), TG B-N (PAR, PAR_B)      parallel:      A->P, B->N
   TG A-N (ANTI, ANTI_B), TG B-P (ANTI, ANTI_B)  anti-parallel: A->N, B->P
-Each TG has its drain (the shared inner diffusion strips of an even finger count) on P/N, so the
-junction on the comparator side is the smaller half.
+Each TG has its drain on P/N; with nf = 1 that is a full outer strip (an even finger count would put the
+smaller shared inner strip there, but four TGs per row at nf = 2 do not fit the tiler's width budget).
+
+Precharge injection: SAMP falls first, so MNB opens while A is still held and its channel charge lands on
+B; then SAMP_B rises and MPA dumps its own on A while both plates float. Both move V(A) - V(B) the same
+way (~ +1.5 % with no compensation). MDB turns on with SAMP_B, after MNB has opened, and draws channel
+charge from B: while both plates float, charges q_A on A and q_B on B move V(A) - V(B) by
+(q_A - q_B)/(2 C_cs + C_p), so one nfet dummy on B compensates both MNB's and MPA's injection (a pfet
+dummy on A would need a gate that falls after SAMP_B rises, i.e. another inverter, which does not fit).
+The sizes (w_pre_um, w_dum_um) were set on the extracted cell: the wiring couplings of SAMP/SAMP_B to
+the plates matter as much as the channel charges, so re-tune them whenever the layout changes.
+
+Injection at the threshold: the TG devices are P/N-symmetric; what shifts P - N are wiring couplings of
+the connecting edges (PAR up with PAR_B down, or ANTI/ANTI_B) that differ between P and N, and
+differential kicks of the plates A/B (A goes to P in parallel, to N in anti-parallel). TRACKS fixes the
+channel's track order: among ~300 legal orders (random and local search on the extracted couplings with
+a linear model fitted to simulations), the one with the smallest simulated worst case over par/anti.
+
+Leakage at 85 C: an lvt pfet with V_SG = 0 leaks ~0.26 uA/um at ff/85 C, L = 0.35 um (still ~0.4 nA/um
+at L = 4 um); the off TG pfets whose source is the precharged plate A (1.2 V) or a comparator node near
+1.2 V leak onto the floating nodes (and discharge A between precharge and connection: precharge_err at
+85 C). The leak_droop budget is ~150 pA for 8 slices (~19 pA per slice), below what any lvt pfet in these
+paths leaks; an lvt nfet at V_GS = 0 leaks ~35 pA/um, so only NMOS-only paths with bootstrapped gates
+could approach it, at about five devices and a boost capacitor per path (four paths per slice), which do
+not fit the slice. The line is left failing and reported.
 
 Why transmission gates: A, B, P and N swing over 0..1.2 V. An NMOS alone stops conducting above
 V_DD - V_TN (~0.6-0.7 V at ss/-40 C), a PMOS alone below |V_TP|; together they conduct everywhere except
@@ -34,6 +58,10 @@ from .common import Cell
 from .mos import Dev, compose
 from .stage import cell_config, cell_spec
 
+# channel track order (bottom to top), chosen on extracted couplings for the smallest P/N imbalance of
+# the connecting edges (PAR/PAR_B, ANTI/ANTI_B onto P, N and, through the plates, A, B); see the docstring
+TRACKS = ["VGND", "ANTI", "PAR", "ANTI_B", "N", "SAMP", "P", "B", "VREF", "PAR_B", "SAMP_B", "A"]
+
 PINS = ["SAMP", "PAR", "ANTI", "A", "B", "P", "N", "VREF", "VGND", "VDD", "VSS"]
 
 
@@ -43,9 +71,10 @@ class CsParams:
     nf_tg_n: int = 1
     w_tg_p_um: float = 4.0      # TG pfet: stronger than the nfet per um in the mid-supply dead zone
     nf_tg_p: int = 1
-    w_pre_um: float = 0.42      # precharge: small for little injection; tau ~ 20 ns, 10 tau in the 200 ns
-    l_pre_um: float = 0.35      # L = 1 um would cut the ff/85 C leak of the off pfet (V_SG = 0) from ~150 to
-                                # ~1.5 nA but triples its channel charge: 0.3 % precharge error at -40 C
+    w_pre_um: float = 0.46      # precharge MPA, MNB: small for little injection; tau ~ 20 ns, 10 tau in 200 ns
+    l_pre_um: float = 0.35      # (also the dummy's L) L = 1 um would cut the ff/85 C leak of the off pfet
+                                # (V_SG = 0) from ~150 to ~1.5 nA but triples its channel charge
+    w_dum_um: float = 0.6       # nfet dummy MDB on B (drain = source = B, gate SAMP_B); 0: none
     w_inv_n_um: float = 0.84
     w_inv_p_um: float = 1.68
     l_um: float = 0.35
@@ -71,6 +100,7 @@ def devices(p: CsParams) -> tuple[list[Dev], list[Dev]]:
         Dev("MNAN", "nfet", wn, "N", "ANTI", "A", p.nf_tg_n, L),
         Dev("MNBP", "nfet", wn, "P", "ANTI", "B", p.nf_tg_n, L),
         Dev("MNBN", "nfet", wn, "N", "PAR", "B", p.nf_tg_n, L),
+        *([Dev("MDB", "nfet", p.w_dum_um, "B", "SAMP_B", "B", l_um=p.l_pre_um)] if p.w_dum_um else []),
     ]
     pp = [
         Dev("MP1", "pfet", p.w_inv_p_um, "SAMP_B", "SAMP", "VDD", l_um=L),
@@ -85,9 +115,11 @@ def devices(p: CsParams) -> tuple[list[Dev], list[Dev]]:
     return n, pp
 
 
-def generate(tech: Technology, p: CsParams = CsParams()) -> Cell:
+def generate(tech: Technology, p: CsParams = CsParams(), tracks: list[str] | None = None) -> Cell:
     n, pp = devices(p)
-    cell = compose(tech, p.name, n, pp, PINS)
+    if tracks is None and not p.open_tg:
+        tracks = TRACKS
+    cell = compose(tech, p.name, n, pp, PINS, tracks=tracks)
     cell.params = p.__dict__.copy()
     return cell
 
