@@ -68,7 +68,7 @@ def place(netlist: str, inst: str, nets: dict[str, str], plates: tuple[str, ...]
         model = d[5]
         kind = "n" if "nfet" in model else "p" if "pfet" in model else ""
         for plate in plates:
-            if kind and plate in (dr, s):
+            if kind and plate in (dr, s) and dr != s:     # drain = source: a compensation dummy, no path
                 other = s if dr == plate else dr
                 dev = Device(f"{inst}.{d[0]}".lower(), kind, model, node(g), node(plate), node(other))
                 paths.setdefault((nets[plate], node(other)), []).append(dev)
@@ -92,12 +92,12 @@ class DacLoad:
 
 
 def dac_load(tech: Technology, x: int, y: int) -> DacLoad:
-    """The CS slices (2^(x-2-j) switch cells on plates cs<j>a/b for group j) and 2(y-1) bottom-plate switch
+    """The CS slices (2^j switch cells on plates cs<j>a/b for controller group j, LSB first) and 2(y-1) bottom-plate switch
     cells (plates bp<j><p|n>)."""
     bp, cs = bp_switch.generate(tech), cs_switch.generate(tech)
     inst = []
     for j in range(x - 1):
-        for i in range(2 ** (x - 2 - j)):      # one slice per unit; a group's slices share its plates here
+        for i in range(2 ** j):                  # one slice per unit (controller group j: 2^j units); shared plates here
             inst.append(place(cs.netlist, f"xcs{j}_{i}", {
                 "SAMP": gate_node(f"cs_samp[{j}]"), "PAR": gate_node(f"cs_par[{j}]"), "ANTI": gate_node(f"cs_anti[{j}]"),
                 "A": f"cs{j}a", "B": f"cs{j}b", "P": "vp", "N": "vn", "VREF": "vrefm", "VGND": "vgnd",
