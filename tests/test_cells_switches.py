@@ -89,15 +89,14 @@ def test_bp_switch_undersized_fails_settling(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_cs_switch_settles_at_ss_cold(tech, cfg, tmp_path):
-    """DRC, LVS, the settling lines at the corner that sized the TGs (both TG devices weakest) and the
-    precharge error (the dummy MDB takes back the precharge injection; at 85 C leakage of the off TG pfets
-    still discharges plate A). The cell as a whole does not pass: injection, P/N capacitance and the
-    ff/85 C leakage lines miss their limits (cells stage report); leakage is a ff/85 C line, skipped in
-    this one-corner run."""
+    """DRC, LVS and the settling lines at the corner that sized the TGs (both TG devices weakest). The
+    cell as a whole does not pass: injection, precharge error (no dummy, see the cell's docstring), P/N
+    capacitance and the ff/85 C leakage lines miss their limits (cells stage report); leakage is a ff/85 C
+    line, skipped in this one-corner run."""
     r = cs_switch.characterise(tech, cfg, tmp_path, corners=SS_COLD)
     assert r["clean"], (r["drc_magic"], r["drc_klayout"], r["lvs"])
     lines = {s["name"]: s for s in r["spec"]}
-    for name in ("settle_err", "fine_step_err", "precharge_err"):
+    for name in ("settle_err", "fine_step_err"):
         assert lines[name]["pass"], lines[name]
     assert not lines["c_pn_off"]["pass"]
     assert r["skipped"] == ["leak_droop"] and not r["pass"]

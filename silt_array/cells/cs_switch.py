@@ -8,7 +8,7 @@ Circuit (all lvt, L = 0.35 um; the controller supplies true-polarity SAMP, PAR, 
 complements with three inverters):
   MPA  p  A-VREF  gate SAMP_B     sampling: A precharged to V_REF,MSB = 1.2 V (V_SG = 1.2 V at every V_A)
   MNB  n  B-VGND  gate SAMP       sampling: B to the reference ground (V_GS = 1.2 V)
-  MDB  n  B-B     gate SAMP_B     dummy (drain = source = B): turns on when MNB has opened
+  MDB  n  B-B     gate SAMP_B     optional dummy (drain = source = B), w_dum_um > 0 (off by default, below)
   TG A-P (PAR, PAR_B), TG B-N (PAR, PAR_B)      parallel:      A->P, B->N
   TG A-N (ANTI, ANTI_B), TG B-P (ANTI, ANTI_B)  anti-parallel: A->N, B->P
 Each TG has its drain on P/N; with nf = 1 that is a full outer strip (an even finger count would put the
@@ -20,8 +20,12 @@ way (~ +1.5 % with no compensation). MDB turns on with SAMP_B, after MNB has ope
 charge from B: while both plates float, charges q_A on A and q_B on B move V(A) - V(B) by
 (q_A - q_B)/(2 C_cs + C_p), so one nfet dummy on B compensates both MNB's and MPA's injection (a pfet
 dummy on A would need a gate that falls after SAMP_B rises, i.e. another inverter, which does not fit).
-The sizes (w_pre_um, w_dum_um) were set on the extracted cell: the wiring couplings of SAMP/SAMP_B to
-the plates matter as much as the channel charges, so re-tune them whenever the layout changes.
+The sizes (w_pre_um 0.46, w_dum_um 0.6) were set on the extracted cell: the wiring couplings of
+SAMP/SAMP_B to the plates matter as much as the channel charges. The dummy is off by default: its gate
+channel couples plate B's jump at connection into SAMP_B (driven only by the in-cell inverter) and MPA
+re-conducts for ~60 ps at ff/85 C, an overlap of the precharge and the TG in the controller's mixed-signal
+check (silt_array.sar.spice). A dummy needs its own, stiffer gate drive, which the slice's width does not
+hold; precharge_err (+1.4..1.6 %) is reported failing instead.
 
 Injection at the threshold: the TG devices are P/N-symmetric; what shifts P - N are wiring couplings of
 the connecting edges (PAR up with PAR_B down, or ANTI/ANTI_B) that differ between P and N, and
@@ -71,10 +75,10 @@ class CsParams:
     nf_tg_n: int = 1
     w_tg_p_um: float = 4.0      # TG pfet: stronger than the nfet per um in the mid-supply dead zone
     nf_tg_p: int = 1
-    w_pre_um: float = 0.46      # precharge MPA, MNB: small for little injection; tau ~ 20 ns, 10 tau in 200 ns
+    w_pre_um: float = 0.42      # precharge MPA, MNB: small for little injection; tau ~ 20 ns, 10 tau in 200 ns
     l_pre_um: float = 0.35      # (also the dummy's L) L = 1 um would cut the ff/85 C leak of the off pfet
                                 # (V_SG = 0) from ~150 to ~1.5 nA but triples its channel charge
-    w_dum_um: float = 0.6       # nfet dummy MDB on B (drain = source = B, gate SAMP_B); 0: none
+    w_dum_um: float = 0.0       # nfet dummy MDB on B (drain = source = B, gate SAMP_B); 0: none (docstring)
     w_inv_n_um: float = 0.84
     w_inv_p_um: float = 1.68
     l_um: float = 0.35
