@@ -2,9 +2,10 @@
 
 Every physical capacitor is an input (so mismatch and extracted weights can be injected): the fine MCS
 groups on each side (MSB first, the dummy-LSB unit last), the coarse CS groups (MSB first) with the
-parasitic of each plate to ground, and C_p,in on each comparator input. At every cycle the two floating
-nodes P and N obey Q = C·V - C_b·V_b; charge is conserved through each switching event (a precharged CS
-island carries its own charge onto the node it joins). Vectorised over many input samples.
+parasitic of each plate to ground, C_p,in on each comparator input and the direct P-N coupling. At every
+cycle the two floating nodes P and N obey Q = C·V - C_b·V_b; charge is conserved through each switching
+event (a precharged CS island carries its own charge onto the node it joins). Vectorised over many input
+samples.
 """
 from __future__ import annotations
 
@@ -27,6 +28,8 @@ class HybridDAC:
     vref_msb: float
     vref_lsb: float
     vcm: float                # bottom-plate common mode of the MCS arrays during sampling
+    c_pn: float = 0.0         # direct P-N coupling (adjacent comparator lines and tracks): a differential
+                              # swing sees it twice, so it is not part of C_p,in to ground
 
     @property
     def vref_cs(self) -> float:
@@ -66,11 +69,11 @@ def convert(dac: HybridDAC, vinp, vinn, comp: Comparator = Comparator(), rng=Non
     vb_p = np.full(m + (n_mcs,), dac.vcm)
     vb_n = np.full(m + (n_mcs,), dac.vcm)
     ctp, ctn = dac.c_mcs_p.sum(), dac.c_mcs_n.sum()
-    qp = (ctp + dac.cp_in_p) * vinp - ctp * dac.vcm
-    qn = (ctn + dac.cp_in_n) * vinn - ctn * dac.vcm
+    qp = (ctp + dac.cp_in_p) * vinp - ctp * dac.vcm + dac.c_pn * (vinp - vinn)
+    qn = (ctn + dac.cp_in_n) * vinn - ctn * dac.vcm + dac.c_pn * (vinn - vinp)
     cgp = np.full(m, ctp + dac.cp_in_p)
     cgn = np.full(m, ctn + dac.cp_in_n)
-    cc = np.zeros(m)
+    cc = np.full(m, dac.c_pn)
     vp, vn = vinp.copy(), vinn.copy()
     bits = np.zeros(m + (dac.n,), dtype=np.int64)
     vtr = [] if trace else None

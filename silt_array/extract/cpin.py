@@ -4,7 +4,8 @@ The comparator-input node sees more than the DAC layout: the CS switches' juncti
 input devices (in reset, clk low) and the sampling switches' output side (in hold, clk low). Those are device
 capacitances, which an extracted netlist carries as transistor models, not as C elements, so they are
 measured with a small-signal AC source on P (N at AC ground, and vice versa) at a frequency where every
-switch is a short. The DAC is in its conversion state: SAMP low, fine groups on VCM, CS groups
+switch is a short; the current N's source takes then is the direct P-N coupling (a differential swing sees
+it twice, so the model holds it apart from C_p,in). The DAC is in its conversion state: SAMP low, fine groups on VCM, CS groups
 disconnected, unless a case connects one (PAR/ANTI) to read that group's plate parasitic.
 """
 from __future__ import annotations
@@ -47,6 +48,8 @@ def deck(tech: Technology, cfg, corner: Corner, dac_text: str, dac_name: str, da
                 ctl.append(f"alter V{src} dc = {cfg.vdd}")
             ctl += [f"ac lin 1 {F_AC} {F_AC}", f"let c_{side}_{name} = abs(imag(i({on}))) / (2 * pi * {F_AC})",
                     f"print c_{side}_{name}"]
+            if side == "P" and not src:     # the current N's source takes: the direct P-N coupling
+                ctl += [f"let c_pn_base = abs(imag(i({off}))) / (2 * pi * {F_AC})", "print c_pn_base"]
             if src:
                 ctl.append(f"alter V{src} dc = 0")
     ctl += [".endc", ".end"]
@@ -57,7 +60,7 @@ def measure(tech: Technology, cfg, corner: Corner, workdir: Path, **kw) -> dict[
     out = ngspice.run(deck(tech, cfg, corner, **kw), workdir, f"cpin_{corner.name}")
     vals = ngspice.values(out)
     res = {k: v for k, v in vals.items() if k.startswith("c_")}
-    expect = 2 * (1 + 2 * (cfg.x - 1))
+    expect = 2 * (1 + 2 * (cfg.x - 1)) + 1
     if len(res) != expect or any(math.isnan(v) for v in res.values()):
         raise RuntimeError(f"C_p,in bench returned {len(res)} of {expect} values (see {workdir})")
     return res

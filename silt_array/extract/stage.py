@@ -47,21 +47,22 @@ def _dac_model(cfg, w: wts.DacWeights, m: dict, vref_lsb: float) -> HybridDAC:
     c_cs = np.asarray(w.c_cs)
     cpa = np.array([m[f"c_p_par{k}"] - m["c_p_base"] for k in range(cfg.x - 1)]) - c_cs
     cpb = np.array([m[f"c_p_anti{k}"] - m["c_p_base"] for k in range(cfg.x - 1)]) - c_cs
-    cp_p = m["c_p_base"] - sum(w.c_mcs["P"])
-    cp_n = m["c_n_base"] - sum(w.c_mcs["N"])
+    cp_p = m["c_p_base"] - m["c_pn_base"] - sum(w.c_mcs["P"])
+    cp_n = m["c_n_base"] - m["c_pn_base"] - sum(w.c_mcs["N"])
     return HybridDAC(cfg.architecture, cfg.n, np.asarray(w.c_mcs["P"]), np.asarray(w.c_mcs["N"]), c_cs,
-                     np.maximum(cpa, 0.0), np.maximum(cpb, 0.0), cp_p, cp_n, cfg.vref_msb, vref_lsb, vref_lsb / 2)
+                     np.maximum(cpa, 0.0), np.maximum(cpb, 0.0), cp_p, cp_n, cfg.vref_msb, vref_lsb, vref_lsb / 2,
+                     m["c_pn_base"])
 
 
 def _resolve(cfg, d: HybridDAC) -> dict:
     """Target of (4.2) for the effective coarse unit; V_REF,LSB from the carry with the unit as extracted;
     the drawn capacitor's target leaves room for its plate parasitic (taken as independent of its size)."""
     cu_mcs = (d.c_mcs_p.sum() + d.c_mcs_n.sum()) / 2 / 2 ** (cfg.y - 1)
-    cp_in = (d.cp_in_p + d.cp_in_n) / 2
+    cp_in = (d.cp_in_p + d.cp_in_n) / 2 + 2 * d.c_pn       # per side, for a differential swing
     s = loop.resolve(cfg.architecture, cfg.n, cfg.x, cfg.y, cu_mcs, cfg.vref_msb, cp_in)
     cu_cs_drawn = d.c_cs.sum() / (2 ** (cfg.x - 1) - 1)
     cu_cs_eff = loop.effective_coarse_unit(d)
-    c_th = d.c_mcs_p.sum() + d.cp_in_p
+    c_th = d.c_mcs_p.sum() + d.cp_in_p + 2 * d.c_pn
     return {"cu_mcs_eff": cu_mcs, "cp_in": cp_in, "cu_cs_target": s["cu_cs"], "vref_lsb_43": s["vref_lsb"],
             "vref_lsb": loop.carry_vref_lsb(cu_cs_eff, cu_mcs, d.vref_cs, cfg.y), "cu_cs_eff": cu_cs_eff, "cu_cs_drawn": cu_cs_drawn,
             "cu_cs_drawn_target": s["cu_cs"] - (cu_cs_eff - cu_cs_drawn), "gain_error": c_th / (2 ** cfg.x * cu_cs_eff) - 1}

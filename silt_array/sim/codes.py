@@ -43,10 +43,11 @@ def inputs(codes: list[int], n: int, vref: float, vcm: float) -> list[tuple[floa
 
 def model_dac(arch: str, n: int, w: DacWeights, cp: dict[str, float], vref_msb: float, vref_lsb: float,
               vcm: float) -> HybridDAC:
-    """The model with the simulated netlist's weights; C_p,in = measured node capacitance - MCS weights."""
+    """The model with the simulated netlist's weights; C_p,in = measured node capacitance - MCS weights - the
+    direct P-N coupling, which the model holds as such."""
     return HybridDAC(arch, n, np.array(w.c_mcs["P"]), np.array(w.c_mcs["N"]), np.array(w.c_cs),
-                     np.array(w.cpa), np.array(w.cpb), cp["P"] - sum(w.c_mcs["P"]), cp["N"] - sum(w.c_mcs["N"]),
-                     vref_msb, vref_lsb, vcm)
+                     np.array(w.cpa), np.array(w.cpb), cp["P"] - cp["PN"] - sum(w.c_mcs["P"]),
+                     cp["N"] - cp["PN"] - sum(w.c_mcs["N"]), vref_msb, vref_lsb, vcm, cp["PN"])
 
 
 @dataclass(frozen=True)

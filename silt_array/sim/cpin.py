@@ -2,7 +2,8 @@
 circuit (DAC + both sampling switches in hold + comparator in reset, controls held at their post-sampling
 levels) by an AC probe: C = Im(I) / (2 pi f) with 1 V AC on the node and the other node AC-grounded.
 
-The behavioural model's C_p,in is this total minus the MCS weights on the node: it holds the DAC's wiring and
+The behavioural model's C_p,in is this total minus the MCS weights and the direct P-N coupling (read from the
+current the other node's source takes; a differential swing sees it twice): it holds the DAC's wiring and
 plate couplings, the off switches' junctions and the comparator's input capacitance, which the readback of
 capacitors alone cannot see (device capacitances are in the transistor models). Each CS plate is probed the
 same way at its precharge level (a group's slices together); its total minus the group's weight is the
@@ -49,18 +50,21 @@ def deck(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator:
         d += [f"alter {v} acmag = 1" for v in srcs]
         cur = " + ".join(f"{v}#branch" for v in srcs)
         d += [f"ac lin 1 {F_HZ:g} {F_HZ:g}", f"let c{i} = abs(imag({cur}))/(2*pi*{F_HZ:g})",
-              f"echo CPIN {label} $&c{i}", "destroy all"]
+              f"echo CPIN {label} $&c{i}"]
+        if label == "P":     # the current N's source takes is the direct P-N coupling
+            d += [f"let cpn = abs(imag(vpn#branch))/(2*pi*{F_HZ:g})", "echo CPIN PN $&cpn"]
+        d.append("destroy all")
     d += [".endc", ".end"]
     return "\n".join(d) + "\n"
 
 
 def measure(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator: str, comparator_cell: str | None,
             switch: str, switch_cell: str, lev: Levels, plates: list[tuple[tuple[str, str], ...]], workdir: Path) -> dict[str, float]:
-    """{name: F}: total capacitance on each comparator node (P, N) and on the A and B plates of each CS
-    group k (A<k>, B<k>: all its slices' plates together)."""
+    """{name: F}: total capacitance on each comparator node (P, N; the other node AC-grounded), their direct
+    coupling PN, and on the A and B plates of each CS group k (A<k>, B<k>: all its slices' plates together)."""
     out = ngspice.run(deck(tech, process, temp_c, dac, comparator, comparator_cell, switch, switch_cell, lev, plates),
                       workdir, "cpin")
     got = {m.group(1): float(m.group(2)) for m in re.finditer(r"^CPIN\s+(\S+)\s+(\S+)", out, re.M)}
-    if set(got) != {"P", "N", *(f"{s}{k}" for k in range(len(plates)) for s in "AB")}:
+    if set(got) != {"P", "N", "PN", *(f"{s}{k}" for k in range(len(plates)) for s in "AB")}:
         raise ngspice.NgspiceError(f"C on P/N not reported (see {workdir}/cpin.log)")
     return got

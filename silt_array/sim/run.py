@@ -61,12 +61,15 @@ def _write(path: Path, data: dict) -> None:
     atomic_write(path, json.dumps(_jsonable(data), indent=1))
 
 
+CPIN_VERSION = "cpin-2: P-N coupling"   # part of the prep cache key: older preps lack PN
+
+
 def prepare(b: Bench, corner: Corner, outdir: Path) -> dict:
     """C on P / N and the comparator noise sizing at one corner (cached)."""
     from ..config import load as load_cfg
     tech = load_tech(b.tech)
     v = b.views
-    key = _sha(corner.name, v.comparator.text, v.switch.text, json.dumps(_jsonable(b.lev.__dict__)), "".join(e.line() for e in b.dac.elements))
+    key = _sha(CPIN_VERSION, corner.name, v.comparator.text, v.switch.text, json.dumps(_jsonable(b.lev.__dict__)), "".join(e.line() for e in b.dac.elements))
     path = outdir / "prep.json"
     got = _load(path, key)
     if got:
