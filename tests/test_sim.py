@@ -106,22 +106,27 @@ MC_RUNS, MC_CODES = 3, (512,)
 
 @pytest.fixture(scope="module")
 def corner_run(cfg, tmp_path_factory):
-    """One ngspice batch on 2 processes: the test codes (2 chunks), the planted fault, 3 Monte Carlo samples."""
+    """One ngspice batch on 2 processes: the test codes (2 chunks), the planted fault, 3 Monte Carlo samples.
+    Hermetic: an empty build directory, so a local build (the loop's last pass and references, the cells'
+    comparator data) does not change what is tested; the DAC is the tiler's nominal layout with the analysis
+    references, as on a clean clone. The signed-off configuration's codes are the sim stage's (sim.json)."""
     root = tmp_path_factory.mktemp("sim")
-    s = S.setup(cfg, root=root)
-    corner = cfg.corners[0]
-    s = replace(s, sc=replace(s.sc, chunk=2, mc_process=corner.process, mc_temp_c=corner.temp_c,
-                              mc_codes=MC_CODES))
-    codes = list(s.sc.test_codes)      # sim: test_codes (first coarse/fine carry k-1, k and mid-scale)
-    chunks = S.code_chunks(s, [corner], {"codes"}, {}, codes=codes)
-    planted = S.code_chunks(s, [corner], {"codes"}, PLANT, codes=codes[-1:])
-    mcc, mc = S.mc_chunks(s, MC_RUNS)
-    preps = R.run_preps(s.bench, [corner], root, 2)
-    res = R.run_chunks(s.bench, chunks + planted + mcc, preps, root, 2)
-    nominal = [x for x in res if x[0].tag == "codes"]
-    return {"s": s, "corner": corner, "preps": preps, "nominal": S.summarise(s, nominal, preps, None, {}),
-            "planted": S.summarise(s, [x for x in res if x[0].tag.startswith("codes-")], preps, None, PLANT),
-            "mc": S.summarise(s, [x for x in res if x[0].tag == "mc"], preps, mc, {})}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(type(cfg), "build_dir", property(lambda self: root / "build"))
+        s = S.setup(cfg, root=root)
+        corner = cfg.corners[0]
+        s = replace(s, sc=replace(s.sc, chunk=2, mc_process=corner.process, mc_temp_c=corner.temp_c,
+                                  mc_codes=MC_CODES))
+        codes = list(s.sc.test_codes)      # sim: test_codes (first coarse/fine carry k-1, k and mid-scale)
+        chunks = S.code_chunks(s, [corner], {"codes"}, {}, codes=codes)
+        planted = S.code_chunks(s, [corner], {"codes"}, PLANT, codes=codes[-1:])
+        mcc, mc = S.mc_chunks(s, MC_RUNS)
+        preps = R.run_preps(s.bench, [corner], root, 2)
+        res = R.run_chunks(s.bench, chunks + planted + mcc, preps, root, 2)
+        nominal = [x for x in res if x[0].tag == "codes"]
+        return {"s": s, "corner": corner, "preps": preps, "nominal": S.summarise(s, nominal, preps, None, {}),
+                "planted": S.summarise(s, [x for x in res if x[0].tag.startswith("codes-")], preps, None, PLANT),
+                "mc": S.summarise(s, [x for x in res if x[0].tag == "mc"], preps, mc, {})}
 
 
 def _conv(d: dict, tag: str) -> list[dict]:
@@ -140,20 +145,13 @@ def test_decisions_follow_the_comparator_inputs(corner_run):
 
 
 @pytest.mark.slow
-def test_codes_against_the_model(corner_run):
-    """Mid-scale (the major carry) converts to the model's code. At the first coarse/fine carry (codes 31/32,
-    inputs near the rails) the linear charge model misses the coarse steps: the transmission gates' channel
-    charge and the comparator's input capacitance depend on the node levels (a DAC-only bench with linear
-    loads reproduces the model within 0.6 % at the rails but pushes 2 % less at mid-supply). That is a known
-    failing line: the spec line must report it, with the codes."""
+def test_codes_equal_the_model(corner_run):
     conv = _conv(corner_run["nominal"], "codes")
     assert [c["code_in"] for c in conv] == list(corner_run["s"].sc.test_codes)
-    mid = [c for c in conv if c["code_in"] == 2 ** (corner_run["s"].cfg.n - 1)]
-    assert mid and all(c["match"] for c in mid), [(c["code_in"], c["code"], c["model_code"]) for c in mid]
-    bad = [c for c in conv if not c["match"]]
+    bad = [(c["code_in"], c["code"], c["model_code"]) for c in conv if not c["match"]]
+    assert not bad, f"transistor-level code != model (input code, transistor, model): {bad}"
     line = next(l for l in corner_run["nominal"]["spec"] if l["name"] == "codes_match")
-    assert line["value"] == len(bad) and line["pass"] == (not bad) and line["corner"] == corner_run["corner"].name
-    assert all(c["code_in"] < 2 ** (corner_run["s"].cfg.n - 1) for c in bad)
+    assert line["pass"] and line["corner"] == corner_run["corner"].name
     p = next(l for l in corner_run["nominal"]["spec"] if l["name"] == "power_total")
     assert 0 < p["value"] and "estimate" in p["source"]
 

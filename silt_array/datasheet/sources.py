@@ -11,7 +11,7 @@ from ..analysis.model import HybridDAC
 
 # line -> stage results (relative to build/<cfg>/) that sign it off; analysis estimates never do
 SIGNOFF = {
-    "power_total": ["sim.json"],
+    "power_total": ["sim.json", "sim_carries.json"],     # the latter: reduced code set, labelled as such
     "dnl": ["extract.json", "sim.json"],
     "inl": ["extract.json", "sim.json"],
     "enob": ["extract.json", "sim.json"],

@@ -181,6 +181,9 @@ def run(cfg, args) -> bool:
             "final_linearity": {"dnl": r_final["dnl"], "inl": r_final["inl"]},
             "final_sine": {k: v for k, v in s_final.items()} | {"codes": _sine_codes(final)},
             "references": {"VREFH (V_REF,MSB)": final.vref_msb, "VREFL (V_REF,LSB)": final.vref_lsb, "VCM": final.vcm},
+            # what the transistor-level sim must use: the last pass's layout and the references solved for it
+            "final_views": {"dir": str((work / f"pass{passes[-1]['index']}").relative_to(cfg.build_dir)),
+                            "vref_lsb_v": final.vref_lsb, "vcm_v": final.vcm},
             "mc": mc, "spec": spec}
     write_stage(cfg.build_dir, "extract", data, _md(data))
     print(_md(data))

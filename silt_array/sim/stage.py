@@ -2,8 +2,10 @@
 the behavioural model; power from the supply and reference currents; Monte Carlo on capacitor ratio and
 comparator offset. Writes build/<cfg>/sim.json and sim.md (per-corner work and caches under build/<cfg>/sim/).
 
-Options: --jobs N (parallel ngspice processes, default cpu_count // 2); --only codes|noise|ideal|mc
-(repeatable; default all; a partial run writes sim_<parts>.json); --mc-runs N; --plant sim-cs-w=F (every
+Options: --jobs N (parallel ngspice processes, default cpu_count // 2); --only codes|noise|ideal|mc|carries
+(repeatable; default the first four; a partial run writes sim_<parts>.json; `carries` is the reduced set: the
+codes either side of the first coarse/fine carry and of mid-scale, noiseless, at every corner, ~1/16 of the
+full set's time, with its own power line); --mc-runs N; --plant sim-cs-w=F (every
 MiM of the MSB coarse group drawn with W x F) or --plant sim-swap-cs=K (coarse group K's PAR and ANTI lines
 swapped in the deck), written to sim[_<parts>]_planted.json.
 """
@@ -31,6 +33,7 @@ from .netlist import Element, Subckt
 from .views import load as load_views
 
 PARTS = ("codes", "noise", "ideal", "mc")
+REDUCED = ("carries",)
 PLANTS = ("sim-cs-w", "sim-swap-cs")
 
 
@@ -46,6 +49,7 @@ class SimConfig:
     mc_process: str = "tt"
     mc_temp_c: float = 27.0
     test_codes: tuple[int, ...] = (31, 32, 512)
+    carry_codes: tuple[int, ...] = (31, 32, 33, 511, 512, 513)
 
 
 def sim_config(cfg: Config) -> SimConfig:
@@ -57,14 +61,22 @@ def sim_config(cfg: Config) -> SimConfig:
     return SimConfig(**{k: tuple(v) if isinstance(v, list) else v for k, v in raw.items()})
 
 
-def references(cfg: Config, tech) -> dict:
-    """V_REF,LSB and V_CM from the extraction loop (extract.json "references") when present, else sizing."""
+def final_views(cfg: Config) -> dict | None:
+    """extract.json "final_views": the loop's last pass (its view directory under build/<cfg>/) and the
+    references solved for it; None before the extract stage has run."""
     try:
-        ext = json.loads((cfg.build_dir / "extract.json").read_text()).get("references") or {}
+        return json.loads((cfg.build_dir / "extract.json").read_text()).get("final_views")
     except (FileNotFoundError, json.JSONDecodeError):
-        ext = {}
+        return None
+
+
+def references(cfg: Config, tech) -> dict:
+    """V_REF,LSB and V_CM solved by the extraction loop for its last pass (extract.json "final_views") when
+    present, else sizing."""
+    ext = final_views(cfg) or {}
     if "vref_lsb_v" in ext and "vcm_v" in ext:
-        return {"vref_lsb_v": float(ext["vref_lsb_v"]), "vcm_v": float(ext["vcm_v"]), "source": "extract.json"}
+        return {"vref_lsb_v": float(ext["vref_lsb_v"]), "vcm_v": float(ext["vcm_v"]),
+                "source": f"extract.json (last pass, {ext['dir']})"}
     sz = sizing(cfg, tech)
     return {"vref_lsb_v": sz["vref_lsb_v"], "vcm_v": sz["vcm_v"], "source": "analysis sizing (no extract.json references)"}
 
@@ -183,7 +195,7 @@ def code_chunks(s: Setup, corners: list[Corner], parts: set[str], plants: dict[s
     sfx = "".join(f"-{k}{v:g}" for k, v in plants.items())
     full = codes if codes is not None else C.full_set(cfg.n, cfg.y)
     sets = {"codes": (full, False, False, sc.chunk), "noise": (list(sc.noise_codes), True, False, 1),
-            "ideal": (list(sc.ideal_codes), False, True, sc.chunk)}
+            "ideal": (list(sc.ideal_codes), False, True, sc.chunk), "carries": (list(sc.carry_codes), False, False, sc.chunk)}
     out = []
     for part, (cs, noisy, ideal, size) in sets.items():
         if part in parts:
@@ -260,21 +272,22 @@ def summarise(s: Setup, results: list[tuple[R.Chunk, dict]], preps: dict, mc: li
         same = [c["residue_diff_lsb_max"] for c in conv if c["code"] == c["model_code"]]
         entry = {"conversions": conv, "mismatches": len(mism), "seconds": sum(x["result"]["seconds"] for x in g),
                  "residue_diff_lsb_max": max(same, default=None)}
-        if tag.startswith("codes"):
+        if tag.startswith(("codes", "carries")):
             entry["power"] = power(cfg, [x["result"] for x in g])
             total = entry["power"]["measured_w"] + p_logic
             entry["power"].update(logic_estimate_w=p_logic, logic_source=logic_src, total_w=total)
             spec.append({**cfg.spec["power_total"].evaluate(total * 1e6), "corner": corner,
-                         "source": f"sim.json {tag}: supplies and references (transistor level) + logic estimate ({logic_src})"})
+                         "source": f"sim stage, {tag} runs ({len(conv)} conversions): supplies and references "
+                                   f"(transistor level) + logic estimate ({logic_src})"})
         corners.setdefault(corner, {})[tag] = entry
         atomic_write(s.root / corner / f"{tag}.done.json",
                      json.dumps(_jsonable({"corner": corner, "tag": tag, "mismatches": len(mism), "conversions": len(conv)})))
     for corner, tags in corners.items():
-        checked = [c for t, e in tags.items() if t.startswith(("codes", "noise")) for c in e["conversions"]]
+        checked = [c for t, e in tags.items() if t.startswith(("codes", "noise", "carries")) for c in e["conversions"]]
         if checked:
             spec.append({**SpecLine("codes_match", 0, "max", "conversions", "corners").evaluate(
                 sum(not c["match"] for c in checked)), "corner": corner,
-                "source": f"sim.json {', '.join(t for t in tags if t.startswith(('codes', 'noise')))}: "
+                "source": f"sim stage, {', '.join(t for t in tags if t.startswith(('codes', 'noise', 'carries')))} runs: "
                           f"mismatching conversions of {len(checked)}"})
         mcc = tags.get("mc")
         if mcc:
@@ -288,7 +301,7 @@ def summarise(s: Setup, results: list[tuple[R.Chunk, dict]], preps: dict, mc: li
 
 
 def run(cfg: Config, args) -> bool:
-    parts = set(getattr(args, "only", None) or []) & set(PARTS) or set(PARTS)
+    parts = set(getattr(args, "only", None) or []) & set(PARTS + REDUCED) or set(PARTS)
     plants = _plants(getattr(args, "plant", None))
     jobs = getattr(args, "jobs", None) or R.jobs_default()
     s = setup(cfg)

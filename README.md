@@ -9,6 +9,10 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # runs the test suite (what CI runs: .ci/run)
 
+`make` takes about 5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
+(97 codes at six corners plus noise, ideal-comparator and Monte Carlo runs); a run that is stopped resumes
+from its finished chunks. `make test` takes about 20 min.
+
 Other targets: `make mc RUNS=N` (longer Monte Carlo: analysis and extracted weights), `make clean`.
 Everything generated goes to `build/<config>/` (git-ignored). Tools used where they lie: ngspice,
 Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_ROOT`.
