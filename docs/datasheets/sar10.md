@@ -6,44 +6,50 @@
 
 | line | status | evaluations | worst margin |
 |---|---|---|---|
-| power_total | **MISSING** | 0 | - |
-| dnl | **FAIL** | 7 | -48.13 LSB at ff_85C |
-| inl | **FAIL** | 7 | -136 LSB at mc |
-| enob | **FAIL** | 7 | -6.424 bit at mc |
-| comp_noise_rms | PASS | 1 | +0.1368 LSB at - |
+| power_total | **FAIL** | 6 | -28.01 uW at ff_85C |
+| dnl | **FAIL** | 7 | -7.045 LSB at mc |
+| inl | **FAIL** | 7 | -5.421 LSB at ss_85C |
+| enob | **FAIL** | 7 | -2.349 bit at mc |
+| comp_noise_rms | PASS | 1 | +0.137 LSB at - |
 | comp_offset_sigma | **FAIL** | 1 | -1.293 mV at - |
-| dac_area | PASS | 1 | +0.0003706 mm2 at - |
+| dac_area | **FAIL** | 1 | -0.01461 mm2 at - |
 
-Sign-off sources per line: power_total: sim.json; dnl: extract.json, sim.json; inl: extract.json, sim.json; enob: extract.json, sim.json; comp_noise_rms: cells/comparator.json; comp_offset_sigma: cells/comparator.json; dac_area: tile.json
+Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract.json, sim.json; inl: extract.json, sim.json; enob: extract.json, sim.json; comp_noise_rms: cells/comparator.json; comp_offset_sigma: cells/comparator.json; dac_area: tile.json
 
 ## Specification by corner and Monte Carlo
 
 | line | where | value | limit | margin | pass | source |
 |---|---|---|---|---|---|---|
-| dnl | ff_85C | 48.63 LSB | abs ≤ 0.5 | -48.13 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ff_m40C | 40.28 LSB | abs ≤ 0.5 | -39.78 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | mc | 40.78 LSB | abs ≤ 0.5 | -40.28 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| dnl | ss_85C | 42 LSB | abs ≤ 0.5 | -41.5 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ss_m40C | 28.45 LSB | abs ≤ 0.5 | -27.95 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_85C | 46.5 LSB | abs ≤ 0.5 | -46 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_m40C | 32.28 LSB | abs ≤ 0.5 | -31.78 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_85C | 133.2 LSB | abs ≤ 1 | -132.2 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_m40C | 127.2 LSB | abs ≤ 1 | -126.2 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | mc | 137 LSB | abs ≤ 1 | -136 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| inl | ss_85C | 128.5 LSB | abs ≤ 1 | -127.5 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ss_m40C | 110.8 LSB | abs ≤ 1 | -109.8 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_85C | 131.7 LSB | abs ≤ 1 | -130.7 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_m40C | 118.1 LSB | abs ≤ 1 | -117.1 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_85C | 2.696 bit | ≥ 9 | -6.304 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_m40C | 2.745 bit | ≥ 9 | -6.255 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | mc | 2.576 bit | ≥ 9 | -6.424 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| enob | ss_85C | 2.715 bit | ≥ 9 | -6.285 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ss_m40C | 2.811 bit | ≥ 9 | -6.189 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_85C | 2.636 bit | ≥ 9 | -6.364 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_m40C | 2.871 bit | ≥ 9 | -6.129 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| comp_noise_rms | - | 0.06319 LSB | ≤ 0.2 | +0.1368 | PASS | cells/comparator.json |
+| power_total | ff_85C | 53.01 uW | ≤ 25 | -28.01 | **FAIL** | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ff_m40C | 13.51 uW | ≤ 25 | +11.49 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ss_85C | 14.93 uW | ≤ 25 | +10.07 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ss_m40C | 12.88 uW | ≤ 25 | +12.12 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_85C | 20.95 uW | ≤ 25 | +4.055 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_m40C | 13.14 uW | ≤ 25 | +11.86 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| dnl | ff_85C | 3.916 LSB | abs ≤ 0.5 | -3.416 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ff_m40C | 2.451 LSB | abs ≤ 0.5 | -1.951 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | mc | 7.545 LSB | abs ≤ 0.5 | -7.045 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| dnl | ss_85C | 6.096 LSB | abs ≤ 0.5 | -5.596 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ss_m40C | 1 LSB | abs ≤ 0.5 | -0.5 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_85C | 3.986 LSB | abs ≤ 0.5 | -3.486 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_m40C | 1.03 LSB | abs ≤ 0.5 | -0.53 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_85C | 4.805 LSB | abs ≤ 1 | -3.805 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_m40C | 2.547 LSB | abs ≤ 1 | -1.547 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | mc | 6.362 LSB | abs ≤ 1 | -5.362 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| inl | ss_85C | 6.421 LSB | abs ≤ 1 | -5.421 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ss_m40C | 3.069 LSB | abs ≤ 1 | -2.069 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_85C | 4.708 LSB | abs ≤ 1 | -3.708 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_m40C | 2.523 LSB | abs ≤ 1 | -1.523 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_85C | 7.516 bit | ≥ 9 | -1.484 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_m40C | 8.137 bit | ≥ 9 | -0.8627 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | mc | 6.651 bit | ≥ 9 | -2.349 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| enob | ss_85C | 6.699 bit | ≥ 9 | -2.301 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ss_m40C | 8.04 bit | ≥ 9 | -0.9596 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_85C | 7.642 bit | ≥ 9 | -1.358 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_m40C | 8.177 bit | ≥ 9 | -0.8234 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| comp_noise_rms | - | 0.06302 LSB | ≤ 0.2 | +0.137 | PASS | cells/comparator.json |
 | comp_offset_sigma | - | 1.543 mV | ≤ 0.25 | -1.293 | **FAIL** | cells/comparator.json |
-| dac_area | layout | 0.02963 mm2 | ≤ 0.03 | +0.0003706 | PASS | tile.json area (bounding box) |
+| dac_area | layout | 0.04461 mm2 | ≤ 0.03 | -0.01461 | **FAIL** | tile.json area (bounding box) |
 
 ## Linearity
 
@@ -63,22 +69,22 @@ Sign-off sources per line: power_total: sim.json; dnl: extract.json, sim.json; i
 
 ## Area
 
-Bounding box 201.5 × 147.0 µm = 0.02963 mm²
+Bounding box 310.2 × 143.8 µm = 0.04461 mm²
 
 | part | µm² | share |
 |---|---|---|
-| coarse | 1427 | 4.8% |
-| fine | 5997 | 20.2% |
-| dummies | 8673 | 29.3% |
-| switches | 5679 | 19.2% |
-| routing | 7853 | 26.5% |
+| coarse | 1427 | 3.2% |
+| fine | 5997 | 13.4% |
+| dummies | 12670 | 28.4% |
+| switches | 7369 | 16.5% |
+| routing | 17145 | 38.4% |
 
 ## Extraction loop
 
 | pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse W (µm) | V_REF,LSB (mV) | carry error (LSB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 529.11 | 513.24 | 52.380 | 66.464 | 4.075 | 138.107 | 33.4462 |
-| 2 | 525.22 | 510.73 | 52.280 | 52.265 | 3.240 | 108.603 | 41.6502 |
+| 1 | 520.61 | 488.96 | 55.659 | 54.052 | 4.075 | 112.316 | 5.9446 |
+| 2 | 520.70 | 489.41 | 55.678 | 55.728 | 4.165 | 115.798 | 6.1626 |
 
 ## Pins
 
@@ -87,7 +93,7 @@ Bounding box 201.5 × 147.0 µm = 0.02963 mm²
 ## Reference voltages the user supplies
 
 - VREFH (V_REF,MSB): 1.2 V
-- VREFL (V_REF,LSB): 0.1086 V
-- VCM: 0.054302 V
+- VREFL (V_REF,LSB): 0.1158 V
+- VCM: 0.057899 V
 
 
