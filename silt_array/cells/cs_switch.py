@@ -25,7 +25,7 @@ SAMP/SAMP_B to the plates matter as much as the channel charges. The dummy is of
 channel couples plate B's jump at connection into SAMP_B (driven only by the in-cell inverter) and MPA
 re-conducts for ~60 ps at ff/85 C, an overlap of the precharge and the TG in the controller's mixed-signal
 check (silt_array.sar.spice). A dummy needs its own, stiffer gate drive, which the slice's width does not
-hold; precharge_err (+1.4..1.6 %) is reported failing instead.
+hold; precharge_err (+1.3..1.5 % at five corners, -1.7 % at ff/85 C) is reported failing instead.
 
 Injection at the threshold: the TG devices are P/N-symmetric; what shifts P - N are wiring couplings of
 the connecting edges (PAR up with PAR_B down, or ANTI/ANTI_B) that differ between P and N, and
