@@ -30,7 +30,7 @@ from . import run as R
 from . import weights as W
 from .adc import SUPPLIES, Levels
 from .netlist import Element, Subckt
-from .views import load as load_views
+from .views import final_views, load as load_views
 
 PARTS = ("codes", "noise", "ideal", "mc")
 REDUCED = ("carries",)
@@ -59,15 +59,6 @@ def sim_config(cfg: Config) -> SimConfig:
     if unknown:
         raise ConfigError(f"{cfg.path}: sim: unknown keys {sorted(unknown)}")
     return SimConfig(**{k: tuple(v) if isinstance(v, list) else v for k, v in raw.items()})
-
-
-def final_views(cfg: Config) -> dict | None:
-    """extract.json "final_views": the loop's last pass (its view directory under build/<cfg>/) and the
-    references solved for it; None before the extract stage has run."""
-    try:
-        return json.loads((cfg.build_dir / "extract.json").read_text()).get("final_views")
-    except (FileNotFoundError, json.JSONDecodeError):
-        return None
 
 
 def references(cfg: Config, tech) -> dict:

@@ -14,6 +14,7 @@ from ..cells.bench_comparator import Dut, load_dut
 from ..cells.common import Cell
 from ..cells.stage import cell_config
 from ..config import Config
+from ..datasheet.sources import load_json
 from ..extract.magic import extract
 from ..tech import Technology
 from ..tiler.assemble import build as build_dac
@@ -61,11 +62,16 @@ def _cell_gds(cell: Cell, workdir: Path) -> Path:
     return cell.write(workdir / "gds")["gds"]
 
 
+def final_views(cfg: Config) -> dict | None:
+    """extract.json "final_views": the loop's last pass (its view directory under build/<cfg>/) and the
+    references solved for it; None before the extract stage has run."""
+    return (load_json(cfg.build_dir / "extract.json") or {}).get("final_views")
+
+
 def dac_view(cfg: Config, tech: Technology, workdir: Path, extracted: bool = True) -> tuple[nl.Subckt, str]:
     """The DAC flat, from the extraction loop's last pass (its re-sized layout, build/<cfg>/extract/pass<k>/),
     else the tile stage's views (build/<cfg>/tile/), else generated here by the tiler; Magic-extracted with
     parasitics, or the tiler's schematic netlist."""
-    from .stage import final_views
     name = f"{cfg.name}_dac"
     fv = final_views(cfg)
     dirs = ([(cfg.build_dir / fv["dir"], "extraction loop, last pass")] if fv else []) + [(cfg.build_dir / "tile", "tile stage views")]

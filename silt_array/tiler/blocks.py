@@ -160,9 +160,9 @@ def cs_block(tech, rules: Rules, ly: kdb.Layout, name: str, arr: Array, sw: Cell
     base = min(0, probe.box.left)
     x_strap, x_left = base - 1000, base - 2000
     x_right = max(arr.width, probe.box.right) - x_left
-    slices = sorted(zip(arr.units, probe.tracks), key=lambda ut: ut[0]["x_um"])
-    group = [u["label"] for u, _ in slices]
-    plates = [(u["net"], "B" + u["net"][1:]) for u, _ in slices]
+    slices = sorted(arr.units, key=lambda u: u["x_um"])       # in row order, like the switches
+    group = [u["label"] for u in slices]
+    plates = [(u["net"], "B" + u["net"][1:]) for u in slices]
 
     def routes(ys: dict[str, int], y_vgnd: int, y_p: int, y_n: int) -> list[dict[str, Route]]:
         return [{"SAMP": Route("SAMP", True, ys["SAMP"]), "PAR": Route(f"PAR{g}", True, ys[f"PAR{g}"]),
