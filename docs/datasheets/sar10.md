@@ -9,8 +9,8 @@
 | power_total | **FAIL** | 6 | -28.01 uW at ff_85C |
 | dnl | **FAIL** | 7 | -7.045 LSB at mc |
 | inl | **FAIL** | 7 | -5.421 LSB at ss_85C |
-| enob | **FAIL** | 7 | -2.349 bit at mc |
-| comp_noise_rms | PASS | 1 | +0.137 LSB at - |
+| enob | **FAIL** | 7 | -2.35 bit at mc |
+| comp_noise_rms | PASS | 1 | +0.1349 LSB at - |
 | comp_offset_sigma | **FAIL** | 1 | -1.293 mV at - |
 | dac_area | **FAIL** | 1 | -0.01461 mm2 at - |
 
@@ -42,12 +42,12 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 | inl | tt_m40C | 2.523 LSB | abs ≤ 1 | -1.523 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ff_85C | 7.516 bit | ≥ 9 | -1.484 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ff_m40C | 8.137 bit | ≥ 9 | -0.8627 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | mc | 6.651 bit | ≥ 9 | -2.349 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| enob | mc | 6.65 bit | ≥ 9 | -2.35 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
 | enob | ss_85C | 6.699 bit | ≥ 9 | -2.301 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ss_m40C | 8.04 bit | ≥ 9 | -0.9596 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_85C | 7.642 bit | ≥ 9 | -1.358 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_m40C | 8.177 bit | ≥ 9 | -0.8234 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| comp_noise_rms | - | 0.06302 LSB | ≤ 0.2 | +0.137 | PASS | cells/comparator.json |
+| comp_noise_rms | - | 0.06511 LSB | ≤ 0.2 | +0.1349 | PASS | cells/comparator.json |
 | comp_offset_sigma | - | 1.543 mV | ≤ 0.25 | -1.293 | **FAIL** | cells/comparator.json |
 | dac_area | layout | 0.04461 mm2 | ≤ 0.03 | -0.01461 | **FAIL** | tile.json area (bounding box) |
 
