@@ -75,3 +75,37 @@ def test_effective_unit_carries_the_precharged_plate_parasitic():
     v = _carry_vref(fixed, cfg.y)
     assert loop.carry_error_lsb(replace(fixed, vref_lsb=v, vcm=v / 2), cfg.y) > 1.0
     assert loop.coarse_binary_fit(fixed)["offset_f"] == pytest.approx(10e-15, rel=1e-6)
+
+
+def _model_stages(d, n, carries):
+    """P - N before every decision along the paths the transistor bench runs, from the behavioural model."""
+    from silt_array.analysis.model import convert
+    from silt_array.extract import transitions as T
+    out = {}
+    for k, p, v in T.conversions(carries, n, d.vref_msb):
+        _, tr = convert(d, d.vref_msb / 2 + v / 2, d.vref_msb / 2 - v / 2, forced=T.bits_msb_first(p, n), trace=True)
+        out[(k, p, v)] = [float(vp - vn) for vp, vn in tr]
+    return out
+
+
+def test_carry_transitions_from_stage_voltages_match_the_bisection():
+    """The transistor bench's arithmetic (transitions from P - N at two inputs per path, DNL against the
+    local LSB) on the behavioural model gives the DNL that bisection of the full transfer gives, at every
+    carry of a DAC with a mis-scaled coarse unit; and the V_REF,LSB scale it solves from two runs 1 % apart
+    puts the carries back within 0.05 LSB."""
+    from silt_array.analysis.linearity import transition_dnl_inl
+    from silt_array.extract import transitions as T
+    cfg = load(ROOT / "configs/sar10.yaml")
+    d = replace(design.nominal(cfg, TECH), c_cs=design.nominal(cfg, TECH).c_cs * 1.01)
+    carries = T.carry_codes(cfg.n, cfg.y)
+    got = T.carry_dnl(_model_stages(d, cfg.n, carries), carries, cfg.n)
+    w = 1 + transition_dnl_inl(d)["dnl"]                   # code widths; w[c - 1] is code c
+    assert len(got) == len(carries) and T.worst(got) > 0.25
+    for k, v in got.items():
+        local = (w[k - 3] + w[k]) / 2                       # codes k - 2 and k + 1, as the bench
+        assert v["dnl_below"] == pytest.approx(w[k - 2] / local - 1, abs=0.005)
+        assert v["dnl_at"] == pytest.approx(w[k - 1] / local - 1, abs=0.005)
+    d1 = replace(d, vref_lsb=d.vref_lsb * (1 + T.STEP), vcm=d.vcm * (1 + T.STEP))
+    s = T.best_scale(_model_stages(d, cfg.n, carries), _model_stages(d1, cfg.n, carries), carries, cfg.n)
+    fixed = replace(d, vref_lsb=d.vref_lsb * s, vcm=d.vcm * s)
+    assert T.worst(T.carry_dnl(_model_stages(fixed, cfg.n, carries), carries, cfg.n)) < 0.05

@@ -29,9 +29,17 @@ hold; precharge_err (+1.3..1.5 % at five corners, -1.7 % at ff/85 C) is reported
 
 Injection at the threshold: the TG devices are P/N-symmetric; what shifts P - N are wiring couplings of
 the connecting edges (PAR up with PAR_B down, or ANTI/ANTI_B) that differ between P and N, and
-differential kicks of the plates A/B (A goes to P in parallel, to N in anti-parallel). TRACKS fixes the
-channel's track order: among ~300 legal orders (random and local search on the extracted couplings with
-a linear model fitted to simulations), the one with the smallest simulated worst case over par/anti.
+differential kicks of the plates A/B (A goes to P in parallel, to N in anti-parallel). The part that is
+the same for a parallel and an anti-parallel connection is an offset of every code; the part that differs
+scales with the group like its weight, which the loop's V_REF,LSB re-solve absorbs. The channel's track
+order is compose()'s (a hand-picked order that cut the threshold kick from 0.68 to 0.49 LSB fitted only
+the L = 0.35 um MPA).
+
+MPA stays off (V_SG = 0) for the whole conversion with plate A, i.e. the comparator node A joins, on its
+drain: at L = 0.35 um it fed ~0.6 nA per slice into P or N at tt/27 C, a drift proportional to the
+number of units on each side, which the extraction loop's transistor-level carries showed as DNL up to
+4 LSB growing with the distance from mid-scale (and the leak dominated settling at ff/85 C). L = 0.7 um
+cuts that 34x (tt/27 C) and 18x (ff/85 C); the price is twice its channel charge (precharge_err).
 
 Leakage at 85 C: an lvt pfet with V_SG = 0 leaks ~0.26 uA/um at ff/85 C, L = 0.35 um (still ~0.4 nA/um
 at L = 4 um); the off TG pfets whose source is the precharged plate A (1.2 V) or a comparator node near
@@ -62,10 +70,6 @@ from .common import Cell
 from .mos import Dev, compose
 from .stage import cell_config, cell_spec
 
-# channel track order (bottom to top), chosen on extracted couplings for the smallest P/N imbalance of
-# the connecting edges (PAR/PAR_B, ANTI/ANTI_B onto P, N and, through the plates, A, B); see the docstring
-TRACKS = ["VGND", "ANTI", "PAR", "ANTI_B", "N", "SAMP", "P", "B", "VREF", "PAR_B", "SAMP_B", "A"]
-
 PINS = ["SAMP", "PAR", "ANTI", "A", "B", "P", "N", "VREF", "VGND", "VDD", "VSS"]
 
 
@@ -76,8 +80,10 @@ class CsParams:
     w_tg_p_um: float = 4.0      # TG pfet: stronger than the nfet per um in the mid-supply dead zone
     nf_tg_p: int = 1
     w_pre_um: float = 0.42      # precharge MPA, MNB: small for little injection; tau ~ 20 ns, 10 tau in 200 ns
-    l_pre_um: float = 0.35      # (also the dummy's L) L = 1 um would cut the ff/85 C leak of the off pfet
-                                # (V_SG = 0) from ~150 to ~1.5 nA but triples its channel charge
+    l_pre_um: float = 0.35      # MNB (and the dummy's) L: an off lvt nfet leaks ~1 pA/um at 27 C
+    l_mpa_um: float = 0.7       # MPA's L. Off (V_SG = 0, V_SD ~0.6 V) through the whole conversion, it feeds
+                                # plate A, i.e. the comparator node A joins: 1.4 nA/um at tt/27 C for L 0.35,
+                                # 41 pA/um for 0.7, 17 pA/um for 1.0 (ff/85 C: 171, 9.6, 3.9 nA/um)
     w_dum_um: float = 0.0       # nfet dummy MDB on B (drain = source = B, gate SAMP_B); 0: none (docstring)
     w_inv_n_um: float = 0.84
     w_inv_p_um: float = 1.68
@@ -110,7 +116,7 @@ def devices(p: CsParams) -> tuple[list[Dev], list[Dev]]:
         Dev("MP1", "pfet", p.w_inv_p_um, "SAMP_B", "SAMP", "VDD", l_um=L),
         Dev("MP2", "pfet", p.w_inv_p_um, "PAR_B", "PAR", "VDD", l_um=L),
         Dev("MP3", "pfet", p.w_inv_p_um, "ANTI_B", "ANTI", "VDD", l_um=L),
-        Dev("MPA", "pfet", p.w_pre_um, "VREF", "SAMP_B", "A", l_um=p.l_pre_um),
+        Dev("MPA", "pfet", p.w_pre_um, "VREF", "SAMP_B", "A", l_um=p.l_mpa_um),
         Dev("MPAP", "pfet", wp, "P", "PAR_B", "A", p.nf_tg_p, L),
         Dev("MPAN", "pfet", wp, "N", "ANTI_B", "A", p.nf_tg_p, L),
         Dev("MPBP", "pfet", wp, "P", "ANTI_B", "B", p.nf_tg_p, L),
@@ -119,11 +125,9 @@ def devices(p: CsParams) -> tuple[list[Dev], list[Dev]]:
     return n, pp
 
 
-def generate(tech: Technology, p: CsParams = CsParams(), tracks: list[str] | None = None) -> Cell:
+def generate(tech: Technology, p: CsParams = CsParams()) -> Cell:
     n, pp = devices(p)
-    if tracks is None and not p.open_tg:
-        tracks = TRACKS
-    cell = compose(tech, p.name, n, pp, PINS, tracks=tracks)
+    cell = compose(tech, p.name, n, pp, PINS)
     cell.params = p.__dict__.copy()
     return cell
 

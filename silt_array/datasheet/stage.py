@@ -122,6 +122,14 @@ def build(cfg) -> str:
         md += [f"| {p['index']} | {p['cp_in_p']*1e15:.2f} | {p['cp_in_n']*1e15:.2f} | {p['cu_cs_target']*1e15:.3f} | "
                f"{p['cu_cs_effective']*1e15:.3f} | {p['coarse_w_um']:.3f} | {p['vref_lsb']*1e3:.3f} | {p['carry_error_lsb']:.4f} |"
                for p in ext["passes"]] + [""]
+        tr = ext.get("transistor_carries")
+        if tr:
+            md += [f"Last step at transistor level ({tr['corner']}, extracted DAC, both sampling switches and the comparator "
+                   f"as loads, the controller's timing with a {tr['dac_window_s']*1e9:.0f} ns DAC window): code transitions either side of every coarse/fine "
+                   f"carry. V_REF,LSB {tr['vref_lsb_model']*1e3:.3f} mV (capacitance model) gives a worst carry DNL of "
+                   f"{tr['worst_before']:.3f} LSB; re-solved from the carries, {tr['vref_lsb']*1e3:.3f} mV gives "
+                   f"{tr['worst_measured']:.3f} LSB (measured again at that value). The reference voltages below are the "
+                   "re-solved ones.", ""]
     if tile and "ports" in tile:
         md += ["## Pins", "", "`" + " ".join(tile["ports"]) + "`", ""]
     refs = (ext or {}).get("references") or ((ana or {}).get("sizing") and {k: ana["sizing"][k] for k in ("vref_msb_v", "vref_lsb_v", "vcm_v")})

@@ -23,12 +23,13 @@ from ..analysis.montecarlo import kt_c_noise, mim_sigma_rel, yield_against
 from ..analysis.model import with_unit_mismatch
 from ..datasheet.sources import dac_to_json, load_json
 from ..report import spec_table_md, write_stage
+from ..sar.stage import clocking, sar_config
 from ..sim import netlist as nl
 from ..sim import views as simviews
 from ..sim import weights as wts
 from ..tech import Corner, load as load_tech
 from ..tiler import stage as tile_stage
-from . import cpin, loop
+from . import cpin, loop, transitions
 from .magic import extract
 
 CARRY_TOL_LSB = 0.05          # a tenth of the DNL budget
@@ -158,8 +159,13 @@ def run(cfg, args) -> bool:
     unresolved = replace(first_d, vref_lsb=vref_lsb_0, vcm=vref_lsb_0 / 2)
     final_p, final = models[-1]
     converged = passes[-1]["carry_error_lsb"] <= CARRY_TOL_LSB and abs(passes[-1]["coarse_w_next_um"] - passes[-1]["coarse_w_um"]) <= 2 * tech.grid_um
+    tr = transistor_carries(tech, cfg, final_p["kw"], final.vref_lsb, work / "carries")
+    final = replace(final, vref_lsb=tr["vref_lsb"], vcm=tr["vref_lsb"] / 2)
     corner_meas = _measure_corners(tech, cfg, list(cfg.corners), work / "corners", final_p["kw"])
-    spec, per_corner = [], {}
+    src = (f"extract.json: transistor-level carry transitions ({tr['corner']}, extracted last pass, "
+           f"V_REF,LSB {tr['vref_lsb']*1e3:.3f} mV after its re-solve), codes either side of all {len(tr['measured'])} carries")
+    spec = [{**cfg.spec["dnl"].evaluate(tr["worst_measured"]), "corner": f"{tr['corner']} carries", "source": src}]
+    per_corner = {}
     for name, m in corner_meas.items():
         dc = replace(_dac_model(cfg, final_p["weights"], m, final.vref_lsb), vref_lsb=final.vref_lsb, vcm=final.vcm)
         lin = _linearity(dc)
@@ -177,6 +183,7 @@ def run(cfg, args) -> bool:
     r_final, s_final = transition_dnl_inl(final), sine_test(final)
     data = {"passes": passes, "converged": converged, "carry_tolerance_lsb": CARRY_TOL_LSB,
             "unresolved": _linearity(unresolved), "final": _linearity(final), "per_corner": per_corner,
+            "transistor_carries": tr,
             "final_dac": dac_to_json(final), "first_dac_unresolved": dac_to_json(unresolved),
             "final_linearity": {"dnl": r_final["dnl"], "inl": r_final["inl"]},
             "final_sine": {k: v for k, v in s_final.items()} | {"codes": _sine_codes(final)},
@@ -190,6 +197,30 @@ def run(cfg, args) -> bool:
     return converged and all(s["pass"] for s in spec)
 
 
+def transistor_carries(tech, cfg, kw: dict, vref_lsb: float, work: Path) -> dict:
+    """The loop's last step, at transistor level (tt, 27 C): the DNL at every coarse/fine carry from the
+    extracted DAC's switching (extract.transitions) at the model's V_REF,LSB and 1 % above it, V_REF,LSB
+    re-solved from the two, and the carries measured again at the re-solved value."""
+    corner = Corner("tt", 27.0)
+    sc = sar_config(cfg)
+    tm = transitions.Timing(clocking(cfg, sc), sc.t_logic_max_s)
+    s = transitions.Setup(cfg.x, cfg.y, cfg.n, cfg.vdd, cfg.vref_msb, cfg.vref_msb / 2, tm)
+    carries = transitions.carry_codes(cfg.n, cfg.y)
+    d0 = transitions.measure(tech, s, corner, kw, vref_lsb, carries, work / "model_vref")
+    d1 = transitions.measure(tech, s, corner, kw, vref_lsb * (1 + transitions.STEP), carries, work / "step")
+    scale = transitions.best_scale(d0, d1, carries, cfg.n)
+    d2 = transitions.measure(tech, s, corner, kw, vref_lsb * scale, carries, work / "resolved")
+    before = transitions.dnl_vs_scale(d0, d1, carries, cfg.n, 1.0)
+    predicted = transitions.dnl_vs_scale(d0, d1, carries, cfg.n, scale)
+    measured = transitions.carry_dnl(d2, carries, cfg.n)
+    print(f"transistor carries ({corner.name}): worst DNL {transitions.worst(before):.3f} LSB at V_REF,LSB "
+          f"{vref_lsb*1e3:.3f} mV -> {transitions.worst(measured):.3f} LSB at {vref_lsb*scale*1e3:.3f} mV", flush=True)
+    return {"corner": corner.name, "dac_window_s": sc.t_clk_high_s - sc.t_logic_max_s, "vref_lsb_model": vref_lsb, "scale": scale,
+            "vref_lsb": vref_lsb * scale, "before": before, "predicted": predicted, "measured": measured,
+            "worst_before": transitions.worst(before), "worst_predicted": transitions.worst(predicted),
+            "worst_measured": transitions.worst(measured)}
+
+
 def _sine_codes(d: HybridDAC) -> list[int]:
     from ..analysis.linearity import coherent_cycles
     from ..analysis.model import convert
@@ -198,6 +229,21 @@ def _sine_codes(d: HybridDAC) -> list[int]:
     amp = d.vref_msb * 10 ** (-0.5 / 20)
     vd = amp * np.sin(2 * np.pi * cyc * np.arange(n_pts) / n_pts + 0.1)
     return convert(d, d.vref_msb / 2 + vd / 2, d.vref_msb / 2 - vd / 2).tolist()
+
+
+def _tr_md(tr: dict | None) -> list[str]:
+    if not tr:
+        return []
+    out = [f"Transistor-level carries ({tr['corner']}, controller timing, DAC window {tr['dac_window_s']*1e9:.0f} ns): V_REF,LSB "
+           f"{tr['vref_lsb_model']*1e3:.3f} mV (model) -> {tr['vref_lsb']*1e3:.3f} mV (re-solved from the carries); "
+           f"worst carry DNL {tr['worst_before']:.3f} -> {tr['worst_measured']:.3f} LSB measured "
+           f"({tr['worst_predicted']:.3f} predicted)", "",
+           "| carry code k | DNL(k-1) model V_REF,LSB | DNL(k) model V_REF,LSB | DNL(k-1) re-solved | DNL(k) re-solved |",
+           "|---|---|---|---|---|"]
+    for k, m in tr["measured"].items():
+        b = tr["before"][k]
+        out.append(f"| {k} | {b['dnl_below']:+.3f} | {b['dnl_at']:+.3f} | {m['dnl_below']:+.3f} | {m['dnl_at']:+.3f} |")
+    return out + [""]
 
 
 def _md(o: dict) -> str:
@@ -214,6 +260,7 @@ def _md(o: dict) -> str:
             "C_u,cs or V_REF,LSB removes it): " + ", ".join(
                 f"pass {p['index']}: b = {p['coarse_binary_fit']['offset_f']*1e15:.1f} fF = "
                 f"{p['coarse_binary_fit']['offset_lsb']:.1f} LSB per group" for p in o["passes"]), "",
+            *_tr_md(o.get("transistor_carries")),
             f"Monte Carlo: {o['mc']['runs']} runs, yield {o['mc']['yield']:.0%} "
             f"(comparator: {o['mc']['source']})", "", spec_table_md(o["spec"])]
     return "\n".join(out) + "\n"
