@@ -9,7 +9,7 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # runs the test suite (what CI runs: .ci/run)
 
-`make` takes about 5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
+`make` takes about 5.5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
 (97 codes at six corners plus noise, ideal-comparator and Monte Carlo runs); a run that is stopped resumes
 from its finished chunks. `make test` takes about 20 min.
 
@@ -28,7 +28,7 @@ Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_
 | sar | SAR controller (gate-level Verilog, Icarus all-code test, ngspice non-overlap with the real switch cells, power) | `sar.json` |
 | tile | common-centroid arrays with dummy rings, routing, GDS/SPICE/LEF per cell, Verilog-A of the DAC, DRC/LVS | `tile.json` |
 | verify | the compiler's own layout check (rings, shields, centroids, comparator-input layers); `--gds` for an edited GDS | `verify.json` |
-| extract | the loop: extract, read C_p,in and group weights, re-solve (4.2)/(4.3), re-size, regenerate; linearity, Monte Carlo | `extract.json` |
+| extract | the loop: extract, read C_p,in and group weights, re-solve (4.2)/(4.3), re-size, regenerate; then the code transitions at all coarse/fine carries at transistor level (tt, 27 °C) and V_REF,LSB re-solved from them (~45 min); linearity, Monte Carlo | `extract.json` |
 | sim | transistor-level conversions of the whole ADC from the extracted views | `sim.json` |
 | datasheet | `datasheet.md` / `.html` from the stage results | |
 | check | every line of the fixed specification table; non-zero exit if any fails or is missing (`--plant cu-cs-scale=1.03`) | `check.json` |
