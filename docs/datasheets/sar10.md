@@ -6,13 +6,13 @@
 
 | line | status | evaluations | worst margin |
 |---|---|---|---|
-| power_total | **FAIL** | 6 | -28.01 uW at ff_85C |
-| dnl | **FAIL** | 7 | -7.045 LSB at mc |
-| inl | **FAIL** | 7 | -5.421 LSB at ss_85C |
-| enob | **FAIL** | 7 | -2.35 bit at mc |
+| power_total | **FAIL** | 6 | -25.49 uW at ff_85C |
+| dnl | **FAIL** | 8 | -4.682 LSB at mc |
+| inl | **FAIL** | 7 | -5.162 LSB at tt_85C |
+| enob | **FAIL** | 7 | -1.821 bit at ff_85C |
 | comp_noise_rms | PASS | 1 | +0.1349 LSB at - |
 | comp_offset_sigma | **FAIL** | 1 | -1.293 mV at - |
-| dac_area | **FAIL** | 1 | -0.01461 mm2 at - |
+| dac_area | **FAIL** | 1 | -0.01463 mm2 at - |
 
 Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract.json, sim.json; inl: extract.json, sim.json; enob: extract.json, sim.json; comp_noise_rms: cells/comparator.json; comp_offset_sigma: cells/comparator.json; dac_area: tile.json
 
@@ -20,36 +20,37 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 
 | line | where | value | limit | margin | pass | source |
 |---|---|---|---|---|---|---|
-| power_total | ff_85C | 53.01 uW | ≤ 25 | -28.01 | **FAIL** | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | ff_m40C | 13.51 uW | ≤ 25 | +11.49 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ff_85C | 50.49 uW | ≤ 25 | -25.49 | **FAIL** | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ff_m40C | 13.55 uW | ≤ 25 | +11.45 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
 | power_total | ss_85C | 14.93 uW | ≤ 25 | +10.07 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | ss_m40C | 12.88 uW | ≤ 25 | +12.12 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | tt_85C | 20.95 uW | ≤ 25 | +4.055 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | tt_m40C | 13.14 uW | ≤ 25 | +11.86 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| dnl | ff_85C | 3.916 LSB | abs ≤ 0.5 | -3.416 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ff_m40C | 2.451 LSB | abs ≤ 0.5 | -1.951 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | mc | 7.545 LSB | abs ≤ 0.5 | -7.045 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| dnl | ss_85C | 6.096 LSB | abs ≤ 0.5 | -5.596 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ss_m40C | 1 LSB | abs ≤ 0.5 | -0.5 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_85C | 3.986 LSB | abs ≤ 0.5 | -3.486 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_m40C | 1.03 LSB | abs ≤ 0.5 | -0.53 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_85C | 4.805 LSB | abs ≤ 1 | -3.805 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_m40C | 2.547 LSB | abs ≤ 1 | -1.547 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | mc | 6.362 LSB | abs ≤ 1 | -5.362 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| inl | ss_85C | 6.421 LSB | abs ≤ 1 | -5.421 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ss_m40C | 3.069 LSB | abs ≤ 1 | -2.069 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_85C | 4.708 LSB | abs ≤ 1 | -3.708 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_m40C | 2.523 LSB | abs ≤ 1 | -1.523 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_85C | 7.516 bit | ≥ 9 | -1.484 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_m40C | 8.137 bit | ≥ 9 | -0.8627 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | mc | 6.65 bit | ≥ 9 | -2.35 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| enob | ss_85C | 6.699 bit | ≥ 9 | -2.301 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ss_m40C | 8.04 bit | ≥ 9 | -0.9596 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_85C | 7.642 bit | ≥ 9 | -1.358 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_m40C | 8.177 bit | ≥ 9 | -0.8234 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| power_total | ss_m40C | 12.91 uW | ≤ 25 | +12.09 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_85C | 20.67 uW | ≤ 25 | +4.333 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_m40C | 13.19 uW | ≤ 25 | +11.81 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| dnl | ff_85C | 4.774 LSB | abs ≤ 0.5 | -4.274 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ff_m40C | 2.881 LSB | abs ≤ 0.5 | -2.381 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | mc | 5.182 LSB | abs ≤ 0.5 | -4.682 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| dnl | ss_85C | 4.162 LSB | abs ≤ 0.5 | -3.662 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ss_m40C | 1.468 LSB | abs ≤ 0.5 | -0.9676 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_27C carries | 3.583 LSB | abs ≤ 0.5 | -3.083 | **FAIL** | extract.json: transistor-level carry transitions (tt_27C, extracted last pass, V_REF,LSB 110.819 mV after its re-solve), codes either side of all 31 carries |
+| dnl | tt_85C | 5.082 LSB | abs ≤ 0.5 | -4.582 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_m40C | 1.91 LSB | abs ≤ 0.5 | -1.41 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_85C | 6.145 LSB | abs ≤ 1 | -5.145 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_m40C | 3.429 LSB | abs ≤ 1 | -2.429 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | mc | 4.563 LSB | abs ≤ 1 | -3.563 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| inl | ss_85C | 4.898 LSB | abs ≤ 1 | -3.898 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ss_m40C | 2.187 LSB | abs ≤ 1 | -1.187 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_85C | 6.162 LSB | abs ≤ 1 | -5.162 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_m40C | 1.908 LSB | abs ≤ 1 | -0.9079 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_85C | 7.179 bit | ≥ 9 | -1.821 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_m40C | 8.122 bit | ≥ 9 | -0.8776 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | mc | 7.696 bit | ≥ 9 | -1.304 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
+| enob | ss_85C | 7.624 bit | ≥ 9 | -1.376 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ss_m40C | 8.413 bit | ≥ 9 | -0.5869 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_85C | 7.322 bit | ≥ 9 | -1.678 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_m40C | 8.406 bit | ≥ 9 | -0.5935 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | comp_noise_rms | - | 0.06511 LSB | ≤ 0.2 | +0.1349 | PASS | cells/comparator.json |
 | comp_offset_sigma | - | 1.543 mV | ≤ 0.25 | -1.293 | **FAIL** | cells/comparator.json |
-| dac_area | layout | 0.04461 mm2 | ≤ 0.03 | -0.01461 | **FAIL** | tile.json area (bounding box) |
+| dac_area | layout | 0.04463 mm2 | ≤ 0.03 | -0.01463 | **FAIL** | tile.json area (bounding box) |
 
 ## Linearity
 
@@ -69,22 +70,24 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 
 ## Area
 
-Bounding box 310.2 × 143.8 µm = 0.04461 mm²
+Bounding box 310.4 × 143.8 µm = 0.04463 mm²
 
 | part | µm² | share |
 |---|---|---|
 | coarse | 1427 | 3.2% |
 | fine | 5997 | 13.4% |
 | dummies | 12670 | 28.4% |
-| switches | 7369 | 16.5% |
-| routing | 17145 | 38.4% |
+| switches | 7462 | 16.7% |
+| routing | 17077 | 38.3% |
 
 ## Extraction loop
 
 | pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse W (µm) | V_REF,LSB (mV) | carry error (LSB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 520.61 | 488.96 | 55.659 | 54.052 | 4.075 | 112.316 | 5.9446 |
-| 2 | 520.70 | 489.41 | 55.678 | 55.728 | 4.165 | 115.798 | 6.1626 |
+| 1 | 520.19 | 483.56 | 55.805 | 55.421 | 4.075 | 115.162 | 3.0682 |
+| 2 | 520.25 | 483.63 | 55.810 | 55.774 | 4.095 | 115.895 | 3.0901 |
+
+Last step at transistor level (tt_27C, extracted DAC, both sampling switches and the comparator as loads, the controller's timing with a 40 ns DAC window): code transitions either side of every coarse/fine carry. V_REF,LSB 115.895 mV (capacitance model) gives a worst carry DNL of 4.828 LSB; re-solved from the carries, 110.819 mV gives 3.583 LSB (measured again at that value). The reference voltages below are the re-solved ones.
 
 ## Pins
 
@@ -93,7 +96,7 @@ Bounding box 310.2 × 143.8 µm = 0.04461 mm²
 ## Reference voltages the user supplies
 
 - VREFH (V_REF,MSB): 1.2 V
-- VREFL (V_REF,LSB): 0.1158 V
-- VCM: 0.057899 V
+- VREFL (V_REF,LSB): 0.11082 V
+- VCM: 0.055409 V
 
 
