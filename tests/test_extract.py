@@ -2,6 +2,7 @@ import json
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from silt_array import tech as techmod
@@ -16,11 +17,30 @@ ROOT = Path(__file__).resolve().parents[1]
 TECH = techmod.load()
 
 
-def test_unit_width_hits_target_when_excess_scales_with_perimeter():
-    ca, dw, k = TECH.mim["ca_f_per_um2"], TECH.mim["dw_um"], 0.45e-15
-    c_of = lambda w: ca * (w + dw) ** 2 + k * 4 * (w + dw)  # noqa: E731
-    w = loop.coarse_unit_width(TECH, c_of(4.6), c_of(4.075), 4.075)
-    assert abs(w - 4.6) <= TECH.grid_um
+def test_group_lengths_make_the_coarse_weights_binary():
+    """A part of each group's weight that does not scale with it (here 20 fF on every group's plate A) breaks
+    the carries whatever V_REF,LSB is; the per-group unit lengths the loop asks for take it out, to within
+    the length grid (one grid step on the 8-unit group is ~0.2 LSB)."""
+    cfg = load(ROOT / "configs/sar10.yaml")
+    ca, dw, k = TECH.mim["ca_f_per_um2"], TECH.mim["dw_um"], 0.3e-15
+    c_of = lambda w, l: ca * (w + dw) * (l + dw) + k * 2 * (w + l + 2 * dw)  # noqa: E731
+    units = 2.0 ** np.arange(cfg.x - 1)[::-1]
+    w = 4.075
+    d = design.nominal(cfg, TECH)
+
+    def dac(ls):
+        c = units * np.array([c_of(w, l) for l in ls])
+        cpa = 0.5 * units * c_of(w, w) + 20e-15          # switch and wiring: independent of the unit's L
+        dd = replace(d, c_cs=c, cpa_cs=cpa, cpb_cs=cpa)
+        v = _carry_vref(dd, cfg.y)
+        return replace(dd, vref_lsb=v, vcm=v / 2)
+
+    before = dac([w] * (cfg.x - 1))
+    assert loop.carry_error_lsb(before, cfg.y) > 1.0
+    target = loop.effective_coarse_unit(before)
+    ls = loop.coarse_unit_lengths(TECH, before, target, w, [w] * (cfg.x - 1))
+    assert ls[0] > ls[-1]                      # the one-unit group carries all 20 fF on one unit: shortest
+    assert loop.carry_error_lsb(dac(ls), cfg.y) < 0.25
 
 
 def test_carry_error_sees_a_mis_scaled_coarse_unit():

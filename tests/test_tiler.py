@@ -179,3 +179,25 @@ def test_cut_mim_spacing_fails_drc(tech, sar10_tile, tmp_path):
     ly.write(str(gds))
     assert "capm.2a" in {e["rule"] for e in magic_drc(tech, gds, name, tmp_path / "m")}
     assert "capm.2a" in {e["rule"] for e in klayout_drc(tech, gds, tmp_path / "k")}
+
+
+@pytest.mark.slow
+def test_per_group_coarse_lengths_clean_and_seen_by_lvs(tech, tmp_path):
+    """The extraction loop's per-group unit lengths (one outline, capm centred in it): the CS array stays
+    DRC/LVS clean and the whole DAC passes the layout check; LVS against the equal-length netlist fails on
+    the lengths, so a wrong group length cannot pass."""
+    from silt_array.extract.magic import extract_for_lvs
+    from silt_array.tiler import stage
+    from silt_array.verify.layout_check import check
+    from silt_array.verify.lvs import lvs
+    cfg = load_cfg("configs/sar10.yaml")
+    dac, views = stage.generate(cfg, tech, tmp_path / "pg", 4.075, (4.02, 4.075, 4.11, 4.145))
+    assert dac.cs_unit["frame_l_um"] == 4.145
+    name = dac.arrays["cs"].cell.name
+    v = views["cells"]
+    assert stage.signoff(tech, name, v[name], tmp_path / "w")["clean"]
+    assert check(tech, v[dac.name]["gds"])["pass"]
+    _, flat = stage.generate(cfg, tech, tmp_path / "eq", 4.075)
+    ext = extract_for_lvs(tech, v[name]["gds"], name, tmp_path / "x")
+    res = lvs(tech, ext, name, flat["cells"][name]["spice"], name, tmp_path / "x")
+    assert res["pass"] is False and res["property_errors"], res

@@ -120,12 +120,19 @@ def ring_boxes(inner: kdb.Box, width: int) -> list[kdb.Box]:
 
 
 def draw(tech: Technology, name: str, w_um: float, l_um: float, dummy: bool = False, drop_via3: bool = False,
-         plant_capm_gap_um: float | None = None) -> Drawer:
-    """Draw the unit (dummy=True: plates tied to the shield, ring closed). The last two arguments plant
-    faults for the tests: no via3 on the plate (open TOP), capm cut by a slot `plant_capm_gap_um` wide."""
-    f = frame(tech, w_um, l_um)
+         plant_capm_gap_um: float | None = None, frame_l_um: float | None = None) -> Drawer:
+    """Draw the unit (dummy=True: plates tied to the shield, ring closed). drop_via3 and plant_capm_gap_um
+    plant faults for the tests: no via3 on the plate (open TOP), capm cut by a slot that wide.
+    frame_l_um: the shield is drawn for a capm frame_l_um long and the shorter capm sits centred in it (to
+    half a grid step), so units of one array that differ only in L share one outline, one trunk and one BOT
+    pad centre."""
+    f = frame(tech, w_um, l_um if frame_l_um is None else frame_l_um)
+    l = nm(tech.snap(l_um))
+    if l > f.l:
+        raise ValueError(f"{name}: capm L {l_um} um longer than its frame {frame_l_um} um")
+    y0 = (f.l - l) // 2 // 5 * 5
     d = Drawer(tech, name)
-    capm = kdb.Box(0, 0, f.w, f.l)
+    capm = kdb.Box(0, y0, f.w, y0 + l)
     v3, s3 = nm(tech.rule("via3.1_a")), nm(tech.rule("via3.2"))
     v2, s2 = nm(tech.rule("via2.1a_a")), nm(tech.rule("via2.2"))
     v4, s4 = nm(tech.rule("via4.1_a")), nm(tech.rule("via4.1_a"))
@@ -136,7 +143,7 @@ def draw(tech: Technology, name: str, w_um: float, l_um: float, dummy: bool = Fa
         d.box("capm", capm)
     else:  # cut the plate in two with a slot `plant_capm_gap_um` wide
         x = f.w // 2 // 5 * 5
-        d.box("capm", kdb.Box(0, 0, x, f.l), kdb.Box(x + nm(plant_capm_gap_um), 0, f.w, f.l))
+        d.box("capm", kdb.Box(0, capm.bottom, x, capm.top), kdb.Box(x + nm(plant_capm_gap_um), capm.bottom, f.w, capm.top))
     if not drop_via3:
         d.box("via3", *via_grid(capm, v3, s3, nm(tech.rule("capm.4"))))
     top_plate = capm.enlarged(-(nm(tech.rule("capm.4")) - nm(tech.rule("m4.3"))))
@@ -144,7 +151,7 @@ def draw(tech: Technology, name: str, w_um: float, l_um: float, dummy: bool = Fa
     # bottom plate with a via2 column on its west side, kept VIA2_CAPM_NM off capm
     v2_right = -max(f.enc3 + e23, VIA2_CAPM_NM) // 5 * 5
     x_plate = v2_right - v2 - e23
-    plate = kdb.Box(x_plate, -f.enc3, f.w + f.enc3, f.l + f.enc3)
+    plate = kdb.Box(x_plate, capm.bottom - f.enc3, f.w + f.enc3, capm.top + f.enc3)
     d.box("met3", plate)
     v2col = kdb.Box(v2_right - v2, plate.bottom, v2_right, plate.top)
     s2m, under = nm(tech.rule("m2.2")), nm(tech.rule("m3.2"))
@@ -197,18 +204,23 @@ def draw(tech: Technology, name: str, w_um: float, l_um: float, dummy: bool = Fa
     return d
 
 
-def unit_name(prefix: str, tech: Technology, w_um: float, l_um: float) -> str:
-    return f"{prefix}_{nm(tech.snap(w_um))}x{nm(tech.snap(l_um))}"
+def unit_name(prefix: str, tech: Technology, w_um: float, l_um: float, frame_l_um: float | None = None) -> str:
+    base = f"{prefix}_{nm(tech.snap(w_um))}x{nm(tech.snap(l_um))}"
+    return base if frame_l_um is None else f"{base}_f{nm(tech.snap(frame_l_um))}"
 
 
-def mim_unit(tech: Technology, w_um: float, l_um: float, name: str | None = None, **faults) -> Cell:
-    """Shielded unit; W and L snap to tech.snap. Pins TOP (comparator side), BOT, VSS (shield)."""
+def mim_unit(tech: Technology, w_um: float, l_um: float, name: str | None = None,
+             frame_l_um: float | None = None, **faults) -> Cell:
+    """Shielded unit; W and L snap to tech.snap. Pins TOP (comparator side), BOT, VSS (shield).
+    frame_l_um: outline of a unit frame_l_um long (see draw), for per-group lengths in one array."""
     w, l = tech.snap(w_um), tech.snap(l_um)
-    name = name or unit_name("mim_unit", tech, w, l)
-    d = draw(tech, name, w, l, **faults)
+    frame_l_um = None if frame_l_um is None or tech.snap(frame_l_um) == l else tech.snap(frame_l_um)
+    name = name or unit_name("mim_unit", tech, w, l, frame_l_um)
+    d = draw(tech, name, w, l, frame_l_um=frame_l_um, **faults)
     netlist = (f".subckt {name} TOP BOT VSS\n"
                f"XC1 TOP BOT {tech.devices['mim']} W={w:g} L={l:g} MF=1\n.ends {name}\n")
-    return Cell(name, d.layout, netlist, ["TOP", "BOT", "VSS"], {"w_um": w, "l_um": l})
+    params = {"w_um": w, "l_um": l} | ({} if frame_l_um is None else {"frame_l_um": frame_l_um})
+    return Cell(name, d.layout, netlist, ["TOP", "BOT", "VSS"], params)
 
 
 

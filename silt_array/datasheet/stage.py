@@ -117,10 +117,11 @@ def build(cfg) -> str:
                "| part | µm² | share |", "|---|---|---|"]
         md += [f"| {k} | {v:.0f} | {a['parts_fraction'][k]:.1%} |" for k, v in a["parts_um2"].items()] + [""]
     if ext and "passes" in ext:
-        md += ["## Extraction loop", "", "| pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse W (µm) | V_REF,LSB (mV) | carry error (LSB) |",
+        md += ["## Extraction loop", "", "| pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse unit W × L per group (µm) | V_REF,LSB (mV) | carry error (LSB) |",
                "|---|---|---|---|---|---|---|---|"]
         md += [f"| {p['index']} | {p['cp_in_p']*1e15:.2f} | {p['cp_in_n']*1e15:.2f} | {p['cu_cs_target']*1e15:.3f} | "
-               f"{p['cu_cs_effective']*1e15:.3f} | {p['coarse_w_um']:.3f} | {p['vref_lsb']*1e3:.3f} | {p['carry_error_lsb']:.4f} |"
+               f"{p['cu_cs_effective']*1e15:.3f} | {p['coarse_w_um']:.3f} × {', '.join(f'{v:.3f}' for v in p.get('coarse_l_um', [p['coarse_w_um']]))} | "
+               f"{p['vref_lsb']*1e3:.3f} | {p['carry_error_lsb']:.4f} |"
                for p in ext["passes"]] + [""]
         tr = ext.get("transistor_carries")
         if tr:

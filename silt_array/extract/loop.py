@@ -76,15 +76,20 @@ def carry_vref_lsb(cu_cs_eff: float, cu_mcs: float, vref_cs: float, y: int) -> f
     return cu_cs_eff * vref_cs / (2 ** (y - 2) * cu_mcs)
 
 
-def coarse_unit_width(tech: Technology, cu_target: float, cu_extracted: float, w_drawn_um: float) -> float:
-    """Square MiM unit whose extracted weight hits cu_target. The extracted excess over the model value
-    (fringe, plate-to-plate coupling of the unit's own wiring) is taken as proportional to the perimeter,
-    fitted on the drawn unit: C(s) = ca s^2 + k 4 s with s = W + dw."""
+def coarse_unit_lengths(tech: Technology, dac: HybridDAC, cu_eff_target: float, w_um: float,
+                        l_um: list[float]) -> list[float]:
+    """Per-group unit length (W kept) that brings every coarse group's effective weight C_k + C_pA,k/2 to
+    units_k x cu_eff_target. The part of a group's weight that does not scale with the group (its slices'
+    couplings to each other, different neighbours) is taken out group by group, which one C_u,cs cannot
+    do. Each group's unit changes by its per-unit shortfall over dC/dL = ca (W + dw) plus the perimeter
+    term fitted on the group's extracted value (the excess over the model taken as perimeter-like)."""
     ca, dw = tech.mim["ca_f_per_um2"], tech.mim["dw_um"]
-    s0 = w_drawn_um + dw
-    k = (cu_extracted - ca * s0 ** 2) / (4 * s0)
-    s = (-4 * k + np.sqrt(16 * k * k + 4 * ca * cu_target)) / (2 * ca)
-    return tech.snap(float(s) - dw)
+    units, eff = _effective_groups(dac)
+    out = []
+    for n, e, c, l in zip(units, eff, dac.c_cs, l_um):
+        k = (c / n - ca * (w_um + dw) * (l + dw)) / (2 * (w_um + l + 2 * dw))
+        out.append(tech.snap(l + (cu_eff_target - e / n) / (ca * (w_um + dw) + 2 * k)))
+    return out
 
 
 def with_extracted(dac: HybridDAC, c_mcs_p, c_mcs_n, c_cs, cpa, cpb, cp_in_p, cp_in_n, vref_lsb) -> HybridDAC:

@@ -3,8 +3,10 @@
 Pass k: tile the DAC (coarse unit width w_k), extract it with Magic (parasitic C, coupling kept), read every
 group's effective weight from the extracted netlist, measure C_p,in on each comparator input in ngspice with
 the comparator's input devices and the sampling switches attached (all extracted), re-solve C_u,cs (4.2) and
-V_REF,LSB (4.3), and re-size the coarse unit from the extracted/model ratio it showed. Converged when the
-predicted error at the coarse/fine carries is within CARRY_TOL_LSB and the unit needs no further change.
+V_REF,LSB (4.3), and re-size the coarse unit group by group: each group's unit length (W kept, one outline)
+is set so that its effective weight C_k + C_pA,k/2 is units_k times the (4.2) target, which also takes out
+the part of a group's weight that does not scale with it. Converged when the predicted error at the
+coarse/fine carries is within CARRY_TOL_LSB and no group's length needs a further change.
 Then linearity from the extracted weights (first, unre-solved pass beside the final one), per corner, and a
 Monte Carlo on top of the extracted weights.
 """
@@ -66,12 +68,12 @@ def _resolve(cfg, d: HybridDAC) -> dict:
     c_th = d.c_mcs_p.sum() + d.cp_in_p + 2 * d.c_pn
     return {"cu_mcs_eff": cu_mcs, "cp_in": cp_in, "cu_cs_target": s["cu_cs"], "vref_lsb_43": s["vref_lsb"],
             "vref_lsb": loop.carry_vref_lsb(cu_cs_eff, cu_mcs, d.vref_cs, cfg.y), "cu_cs_eff": cu_cs_eff, "cu_cs_drawn": cu_cs_drawn,
-            "cu_cs_drawn_target": s["cu_cs"] - (cu_cs_eff - cu_cs_drawn), "gain_error": c_th / (2 ** cfg.x * cu_cs_eff) - 1}
+            "gain_error": c_th / (2 ** cfg.x * cu_cs_eff) - 1}
 
 
-def one_pass(tech, cfg, idx: int, cs_w: float | None, work: Path) -> dict:
+def one_pass(tech, cfg, idx: int, cs_l: list[float] | None, work: Path) -> dict:
     outdir = work / f"pass{idx}"
-    dac, views = tile_stage.generate(cfg, tech, outdir, cs_w)
+    dac, views = tile_stage.generate(cfg, tech, outdir, None, cs_l)
     pex = extract(tech, views["cells"][dac.name]["gds"], dac.name, outdir / "pex", parasitics=True)
     flat = nl.sanitize(nl.flatten(nl.parse(pex.read_text()), dac.name, SUBSTRATE))
     w = wts.read(tech, flat, cfg.y, cfg.x)
@@ -81,7 +83,7 @@ def one_pass(tech, cfg, idx: int, cs_w: float | None, work: Path) -> dict:
               comp_cell=comp.cell, sw_text=sw.text, sw_cell=sw.cell,
               vref_lsb=design.sizing(cfg, tech)["vref_lsb_v"])
     return {"dac": dac, "weights": w, "kw": kw, "pex": pex, "sources": {"comparator": comp_src, "switch": sw.source},
-            "cs_w_um": dac.cs_unit["w_um"]}
+            "cs_w_um": dac.cs_unit["w_um"], "cs_l_um": dac.cs_unit["l_um"]}
 
 
 def _comparator_numbers(cfg) -> dict:
@@ -132,18 +134,19 @@ def run(cfg, args) -> bool:
     work = cfg.build_dir / "extract"
     tt = Corner("tt", 27.0)
     vref_lsb_0 = design.sizing(cfg, tech)["vref_lsb_v"]
-    passes, models, cs_w = [], [], None
+    passes, models, cs_l = [], [], None
     for idx in (1, 2):
-        p = one_pass(tech, cfg, idx, cs_w, work)
+        p = one_pass(tech, cfg, idx, cs_l, work)
         m = cpin.measure(tech, cfg, tt, work / f"pass{idx}", **p["kw"])
         d = _dac_model(cfg, p["weights"], m, vref_lsb_0)
         sol = _resolve(cfg, d)
         d = replace(d, vref_lsb=sol["vref_lsb"], vcm=sol["vref_lsb"] / 2)
-        ratio = sol["cu_cs_drawn"] / design.unit_cap(tech, p["cs_w_um"], p["cs_w_um"])
-        w_next = loop.coarse_unit_width(tech, sol["cu_cs_drawn_target"], sol["cu_cs_drawn"], p["cs_w_um"])
+        model = float(np.mean([design.unit_cap(tech, p["cs_w_um"], v) for v in p["cs_l_um"]]))
+        ratio = sol["cu_cs_drawn"] / model
+        l_next = loop.coarse_unit_lengths(tech, d, sol["cu_cs_target"], p["cs_w_um"], p["cs_l_um"])
         rec = {"index": idx, "cp_in_p": d.cp_in_p, "cp_in_n": d.cp_in_n, "cu_cs_target": sol["cu_cs_target"],
                "cu_cs_effective": sol["cu_cs_eff"], "cu_mcs_effective": sol["cu_mcs_eff"], "coarse_w_um": p["cs_w_um"],
-               "coarse_w_next_um": w_next, "extracted_over_model": ratio, "vref_lsb": sol["vref_lsb"],
+               "coarse_l_um": p["cs_l_um"], "coarse_l_next_um": l_next, "extracted_over_model": ratio, "vref_lsb": sol["vref_lsb"],
                "vref_lsb_eq43": sol["vref_lsb_43"], "cu_cs_drawn": sol["cu_cs_drawn"], "gain_error": sol["gain_error"],
                "carry_error_lsb": loop.carry_error_lsb(d, cfg.y),
                "coarse_binary_fit": loop.coarse_binary_fit(d),
@@ -152,13 +155,15 @@ def run(cfg, args) -> bool:
         models.append((p, d))
         print(f"pass {idx}: C_p,in {d.cp_in_p*1e15:.2f}/{d.cp_in_n*1e15:.2f} fF, C_u,cs target "
               f"{sol['cu_cs_target']*1e15:.3f} fF vs extracted {sol['cu_cs_eff']*1e15:.3f} fF, V_REF,LSB "
-              f"{sol['vref_lsb']*1e3:.3f} mV, carry error {rec['carry_error_lsb']:.4f} LSB, W {p['cs_w_um']} -> {w_next}",
+              f"{sol['vref_lsb']*1e3:.3f} mV, carry error {rec['carry_error_lsb']:.4f} LSB, W {p['cs_w_um']}, L {p['cs_l_um']} -> {l_next}",
               flush=True)
-        cs_w = w_next
+        cs_l = l_next
     first_p, first_d = models[0]
     unresolved = replace(first_d, vref_lsb=vref_lsb_0, vcm=vref_lsb_0 / 2)
     final_p, final = models[-1]
-    converged = passes[-1]["carry_error_lsb"] <= CARRY_TOL_LSB and abs(passes[-1]["coarse_w_next_um"] - passes[-1]["coarse_w_um"]) <= 2 * tech.grid_um
+    last = passes[-1]
+    converged = last["carry_error_lsb"] <= CARRY_TOL_LSB and max(
+        abs(a - b) for a, b in zip(last["coarse_l_next_um"], last["coarse_l_um"])) <= 2 * tech.grid_um
     tr = transistor_carries(tech, cfg, final_p["kw"], final.vref_lsb, work / "carries")
     final = replace(final, vref_lsb=tr["vref_lsb"], vcm=tr["vref_lsb"] / 2)
     corner_meas = _measure_corners(tech, cfg, list(cfg.corners), work / "corners", final_p["kw"])
@@ -247,13 +252,13 @@ def _tr_md(tr: dict | None) -> list[str]:
 
 
 def _md(o: dict) -> str:
-    out = ["# extract", "", "| pass | C_p,in P/N (fF) | C_u,cs target/extracted (fF) | W (um) -> next | V_REF,LSB (mV) | gain error | carry error (LSB) |",
-           "|---|---|---|---|---|---|---|"]
+    out = ["# extract", "", "| pass | C_p,in P/N (fF) | C_u,cs target/extracted (fF) | W (um) | L per group, MSB first (um) -> next | V_REF,LSB (mV) | gain error | carry error (LSB) |",
+           "|---|---|---|---|---|---|---|---|"]
     for p in o["passes"]:
         out.append(f"| {p['index']} | {p['cp_in_p']*1e15:.2f}/{p['cp_in_n']*1e15:.2f} | {p['cu_cs_target']*1e15:.3f}/"
-                   f"{p['cu_cs_effective']*1e15:.3f} | {p['coarse_w_um']} -> {p['coarse_w_next_um']} | {p['vref_lsb']*1e3:.3f} | "
+                   f"{p['cu_cs_effective']*1e15:.3f} | {p['coarse_w_um']} | {p['coarse_l_um']} -> {p['coarse_l_next_um']} | {p['vref_lsb']*1e3:.3f} | "
                    f"{p['gain_error']:+.2%} | {p['carry_error_lsb']:.4f} |")
-    out += ["", f"converged (carry error <= {o['carry_tolerance_lsb']} LSB, unit unchanged): {o['converged']}", "",
+    out += ["", f"converged (carry error <= {o['carry_tolerance_lsb']} LSB, unit lengths unchanged): {o['converged']}", "",
             f"unresolved first pass (V_REF,LSB from the analysis estimate): {o['unresolved']}",
             f"final: {o['final']}", "",
             "coarse groups' effective weight C_k + C_pA,k/2 = a units + b (b does not scale with the group and no "

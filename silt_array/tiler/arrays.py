@@ -60,6 +60,13 @@ class UnitGeom:
         gy = max(gy, rules.space[2])
         return cls(bb.width(), bb.height(), even(gx), even(gy), (top.left, top.right), bot, right - rules.wide[2])
 
+    def placed_alike(self, other: "UnitGeom") -> bool:
+        """Same outline, trunk, BOT pad centre and stub reach: the array's wiring fits both (the BOT pads of
+        framed units differ only in length about one centre)."""
+        key = lambda g: (g.px, g.py, g.gx, g.gy, g.trunk, g.bot.center().x, g.bot.right, g.stub_right)  # noqa: E731
+        # a capm an odd number of grid steps shorter than its frame sits half a step off centre
+        return key(self) == key(other) and abs(self.bot.center().y - other.bot.center().y) <= 5
+
     @property
     def qx(self) -> int:
         """Column pitch."""
@@ -230,18 +237,22 @@ def slice_net(plate: str, group: int, index: int) -> str:
     return f"{plate}{group}_{index}"
 
 
-def cs_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, unit: Cell, dummy: Cell,
+def cs_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, group_units: list[Cell], dummy: Cell,
              plan: Plan) -> Array:
     """The CS coarse array in one row of slices: every unit has its own plate nets A<k>_<i>, B<k>_<i>
     (group k, i-th unit), and a dummy unit sits between two active ones, so that each unit's own switch
     (wider than a unit) fits under it at twice the unit pitch. Plate A leaves through the trunk's south
     end and a via stack in the channel under the row, plate B through the BOT stub; both drop on met1 to a
     via stack at their landing level below the ring (A above B). Labels name the plate nets, so a layout
-    check can read the groups back. Pins: A<k>_<i>, B<k>_<i>, VSS."""
+    check can read the groups back. `group_units` holds group k's unit cell at index k (MSB first): one outline,
+    trunk and BOT pad centre for all (mim_unit's frame), so one UnitGeom places them all. Pins: A<k>_<i>,
+    B<k>_<i>, VSS."""
     if plan.rows != 1:
         raise ValueError(f"{name}: the CS array is one row (each unit's trunk is its own plate A)")
-    ug = UnitGeom.of(tech, unit, rules)
-    u, d = import_cell(ly, unit.top), import_cell(ly, dummy.top)
+    ug = UnitGeom.of(tech, group_units[0], rules)
+    if any(not UnitGeom.of(tech, c, rules).placed_alike(ug) for c in group_units[1:]):
+        raise ValueError(f"{name}: coarse units of different outlines cannot share the row")
+    us, d = [import_cell(ly, c.top) for c in group_units], import_cell(ly, dummy.top)
     cell = ly.create_cell(name)
     cv = Canvas(tech, ly, cell, rules)
     C = 2 * plan.cols - 1                    # active columns 1, 3, .. with dummies between them
@@ -262,7 +273,7 @@ def cs_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, unit: Ce
             cv.place(d, kdb.Trans(c * ug.qx, y_row))
             body.append(f"XD1_{c} VSS {dummy.name}")
     for (_, c), g in sorted(plan.slots.items()):
-        cv.place(u, kdb.Trans(col(c) * ug.qx, y_row))
+        cv.place(us[g], kdb.Trans(col(c) * ug.qx, y_row))
     _close_gaps(cv, ug)
     lw, pitch = line_geometry(rules)
     y_a = -(rules.wide[3] + lw // 2)
@@ -275,7 +286,7 @@ def cs_array(tech: Technology, rules: Rules, ly: kdb.Layout, name: str, unit: Ce
         i = seen[g] = seen.get(g, -1) + 1
         na, nb = slice_net("A", g, i), slice_net("B", g, i)
         x0 = col(c) * ug.qx
-        body.append(f"XU0_{col(c)} {na} {nb} VSS {unit.name}")
+        body.append(f"XU0_{col(c)} {na} {nb} VSS {group_units[g].name}")
         units.append({"x_um": (x0 + ug.px / 2) / 1000, "y_um": (y_row + ug.py / 2) / 1000, "label": g, "net": na})
         # plate A: trunk extension into the channel, via stack down to a met1 drop
         xa = x0 + ug.trunk_c

@@ -38,13 +38,19 @@ def dac_ports(x: int, y: int) -> list[str]:
             + [f"ANTI{k}" for k in gc] + [f"{s}{p}{k}" for s in "PN" for p in ("REF", "CM", "GND") for k in gf])
 
 
-def cs_unit_size(cfg: Config, tech: Technology, w_um: float | None = None) -> dict:
-    """Square coarse unit whose model value is C_u,cs of eq. (4.2): (W + dw)^2 ca = C_u,cs, W on the grid.
-    The extraction loop passes `w_um` to redraw the unit at the width its re-solve asked for."""
+def cs_unit_size(cfg: Config, tech: Technology, w_um: float | None = None,
+                 l_um: tuple[float, ...] | None = None) -> dict:
+    """Coarse unit: W x W whose model value is C_u,cs of eq. (4.2), W on the grid. The extraction loop passes
+    `w_um`, and `l_um` (one length per coarse group, MSB first) to redraw each group's units at the length
+    that makes the group's extracted weight binary; all of them sit in the outline of the longest."""
     target = sizing(cfg, tech)["cu_cs_f"]
     w = tech.snap((target / tech.mim["ca_f_per_um2"]) ** 0.5 - tech.mim["dw_um"]) if w_um is None else tech.snap(w_um)
-    drawn = unit_cap(tech, w, w)
-    return {"w_um": w, "l_um": w, "target_f": target, "drawn_f": drawn, "rel_error": drawn / target - 1}
+    ls = [w] * (cfg.x - 1) if l_um is None else [tech.snap(v) for v in l_um]
+    if len(ls) != cfg.x - 1:
+        raise ValueError(f"{len(ls)} coarse unit lengths for {cfg.x - 1} groups")
+    drawn = [unit_cap(tech, w, v) for v in ls]
+    return {"w_um": w, "l_um": ls, "frame_l_um": max(ls), "target_f": target, "drawn_f": drawn,
+            "rel_error": [c / target - 1 for c in drawn]}
 
 
 @dataclass
@@ -68,15 +74,17 @@ class Dac:
         return self.layout.cell(self.name)
 
 
-def _leaves(tech: Technology, cfg: Config, cs_w: float) -> dict[str, Cell]:
+def _leaves(tech: Technology, cfg: Config, csu: dict) -> tuple[dict[str, Cell], list[Cell]]:
     """Units at the configured / solved sizes; switches at the sizes the cells stage signs off
-    (`cells: <switch>: params:` of the configuration)."""
+    (`cells: <switch>: params:` of the configuration). Also the coarse unit of each group (MSB first)."""
     w, l = cfg.cu_mcs.w_um, cfg.cu_mcs.l_um
     bp = bp_switch.BpParams(**cell_config(cfg, "bp_switch").get("params", {}))
     cs = cs_switch.CsParams(**cell_config(cfg, "cs_switch").get("params", {}))
-    cells = [mim_unit(tech, w, l), dummy_unit(tech, w, l), mim_unit(tech, cs_w, cs_w), dummy_unit(tech, cs_w, cs_w),
-             bp_switch.generate(tech, bp), cs_switch.generate(tech, cs)]
-    return {c.name: c for c in cells}
+    frame = csu["frame_l_um"]
+    cus = [mim_unit(tech, csu["w_um"], v, frame_l_um=frame) for v in csu["l_um"]]
+    cells = [mim_unit(tech, w, l), dummy_unit(tech, w, l), dummy_unit(tech, csu["w_um"], frame),
+             bp_switch.generate(tech, bp), cs_switch.generate(tech, cs), *cus]
+    return {c.name: c for c in cells}, cus
 
 
 def _netlist(parts: list[str]) -> str:
@@ -92,19 +100,20 @@ def _sub(cell: kdb.Cell, ly: kdb.Layout, netlist: str, pins: list[str], params: 
     return Cell(cell.name, ly, netlist, pins, params or {})
 
 
-def build(cfg: Config, tech: Technology, cs_w_um: float | None = None) -> Dac:
+def build(cfg: Config, tech: Technology, cs_w_um: float | None = None,
+          cs_l_um: tuple[float, ...] | None = None) -> Dac:
     rules = Rules.of(tech)
     ly = kdb.Layout()
     ly.dbu = 0.001
-    csu = cs_unit_size(cfg, tech, cs_w_um)
-    leaves = _leaves(tech, cfg, csu["w_um"])
-    fu, fd, cu, cd, bp, cs = leaves.values()
+    csu = cs_unit_size(cfg, tech, cs_w_um, cs_l_um)
+    leaves, cus = _leaves(tech, cfg, csu)
+    fu, fd, cd, bp, cs = list(leaves.values())[:5]
     gf, gc = cfg.y - 1, cfg.x - 1
     plans = {"mcs": common_centroid(*grid_shape(2 ** gf), binary_counts(gf), dummy_lsb=True),
              "cs": common_centroid(1, 2 ** gc - 1, binary_counts(gc), dummy_lsb=False)}
     n = cfg.name
     fa = fine_array(tech, rules, ly, f"{n}_mcs_array", fu, fd, plans["mcs"])
-    ca = cs_array(tech, rules, ly, f"{n}_cs_array", cu, cd, plans["cs"])
+    ca = cs_array(tech, rules, ly, f"{n}_cs_array", cus, cd, plans["cs"])
     mb = mcs_block(tech, rules, ly, f"{n}_mcs", fa, bp)
     cb = cs_block(tech, rules, ly, f"{n}_cs", ca, cs)
     dac = Dac(ly, f"{n}_dac", dac_ports(cfg.x, cfg.y), {}, plans, {"mcs": fa, "cs": ca}, {"mcs": mb, "cs": cb}, csu)
@@ -112,7 +121,7 @@ def build(cfg: Config, tech: Technology, cs_w_um: float | None = None) -> Dac:
     _top(tech, rules, dac)
     lib = {k: v.netlist for k, v in leaves.items()}
     fa_net = _netlist([lib[fu.name], lib[fd.name], fa.netlist])
-    ca_net = _netlist([lib[cu.name], lib[cd.name], ca.netlist])
+    ca_net = _netlist([*(lib[c.name] for c in cus), lib[cd.name], ca.netlist])
     mb_net = _netlist([fa_net, lib[bp.name], mb.netlist])
     cb_net = _netlist([ca_net, lib[cs.name], cb.netlist])
     dac.cells = {**leaves,

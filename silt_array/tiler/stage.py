@@ -182,9 +182,10 @@ def abstract_views(cfg, tech, dac: Dac, outdir: Path) -> dict[str, str]:
     return out
 
 
-def generate(cfg, tech, outdir: Path, cs_w_um: float | None = None) -> tuple[Dac, dict]:
+def generate(cfg, tech, outdir: Path, cs_w_um: float | None = None,
+             cs_l_um: tuple[float, ...] | None = None) -> tuple[Dac, dict]:
     """Build the DAC and write every view (GDS, SPICE, LEF; Verilog-A for the DAC and sub-DACs)."""
-    dac = build(cfg, tech, cs_w_um)
+    dac = build(cfg, tech, cs_w_um, cs_l_um)
     views = write_views(dac, outdir)
     return dac, {"cells": views, "abstract": abstract_views(cfg, tech, dac, outdir)}
 

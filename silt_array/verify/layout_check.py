@@ -26,7 +26,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..cells.dummy_unit import dummy_unit
-from ..cells.mim_unit import mim_unit
+from ..cells.mim_unit import frame, mim_unit
 from ..tech import Technology
 
 METALS = ("met1", "met2", "met3", "met4", "met5")
@@ -45,6 +45,7 @@ class Unit:
     top: int            # net ids (L2N cluster ids)
     bot: int
     group: int | str = -1   # capacitor group: the bottom-plate net, or the group a slice label names
+    ref_key: tuple[int, int, int] = (0, 0, 0)   # (W, L, frame L) of its reference unit
 
     @property
     def active(self) -> bool:
@@ -80,10 +81,22 @@ def _shield_boxes(cell, tech: Technology) -> tuple[dict[str, list[kdb.Box]], kdb
     return out, top.bbox().moved(-capm.left, -capm.bottom)
 
 
-def reference(tech: Technology, w_um: float, l_um: float) -> Reference:
-    act, outer = _shield_boxes(mim_unit(tech, w_um, l_um), tech)
+def reference(tech: Technology, w_um: float, l_um: float, frame_l_um: float | None = None) -> Reference:
+    """A W x L unit, drawn in the outline of a frame_l_um long one when given (mim_unit's frame); a dummy
+    is always drawn at its own length."""
+    act, outer = _shield_boxes(mim_unit(tech, w_um, l_um, frame_l_um=frame_l_um), tech)
     dum, _ = _shield_boxes(dummy_unit(tech, w_um, l_um), tech)
     return Reference(act, dum, outer)
+
+
+def _frame_l_nm(tech: Technology, capm: kdb.Box, outlines: kdb.Region) -> int:
+    """Length of the capm the unit's outline (its prBoundary) was drawn for: the smallest outline holding
+    the capm, less the ring and gap; the capm's own length when no outline holds it (an edited GDS)."""
+    held = [p.bbox() for p in outlines.each() if p.bbox().contains(capm.center()) and p.bbox().width() > capm.width()]
+    if not held:
+        return capm.height()
+    f = frame(tech, capm.width() / 1000, capm.height() / 1000)
+    return min(b.height() for b in held) - (f.outer.height() - f.l)
 
 
 def _flat(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
@@ -132,18 +145,20 @@ def _net_id(l2n, layer, p: kdb.Point, nets: dict) -> int:
 
 def find_units(tech: Technology, ly: kdb.Layout, top: kdb.Cell, l2n, lay, refs: dict, nets: dict) -> list[Unit]:
     capm = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layers["capm"]))).merged()
+    outlines = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layers["prbndry"])))
     units = []
     for poly in capm.each():
         b = poly.bbox()
-        key = (b.width(), b.height())
+        fl = _frame_l_nm(tech, b, outlines)
+        key = (b.width(), b.height(), fl)
         if key not in refs:
-            refs[key] = reference(tech, b.width() / 1000, b.height() / 1000)
+            refs[key] = reference(tech, b.width() / 1000, b.height() / 1000, None if fl == b.height() else fl / 1000)
         c = b.center()
         bot = _net_id(l2n, lay["met3"], c, nets)
         names = (nets[bot].name or "").split(",") if bot in nets else []
         m = next((m for m in map(SLICE.fullmatch, names) if m), None)
         units.append(Unit(b, refs[key].outer.moved(b.left, b.bottom), _net_id(l2n, lay["met4"], c, nets), bot,
-                          f"B{m.group(1)}" if m else bot))
+                          f"B{m.group(1)}" if m else bot, key))
     return units
 
 
@@ -209,7 +224,7 @@ def shield_check(tech: Technology, ly: kdb.Layout, top: kdb.Cell, units: list[Un
     leaves the least uncovered: mirrored arrays hold mirrored units)."""
     bad = []
     for u in units:
-        ref = refs[(u.capm.width(), u.capm.height())]
+        ref = refs[u.ref_key]
         boxes = ref.shield if u.active else ref.dummy_shield
         have = {lay: kdb.Region(top.begin_shapes_rec_touching(ly.layer(*tech.layers[lay]), u.outer))
                 for lay in SHIELD_LAYERS}
