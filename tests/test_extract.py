@@ -97,6 +97,22 @@ def test_effective_unit_carries_the_precharged_plate_parasitic():
     assert loop.coarse_binary_fit(fixed)["offset_f"] == pytest.approx(10e-15, rel=1e-6)
 
 
+def test_only_the_precharged_plate_parasitic_adds_weight():
+    """The connecting switch's channel (connected-state C_pA minus its hold-state part) joins the node
+    uncharged: it loads both nodes alike and moves no carry, and the loop's effective unit counts only the
+    precharged part (with none of C_pA precharged, the analysis V_REF,LSB is still right)."""
+    cfg = load(ROOT / "configs/sar10.yaml")
+    d = design.nominal(cfg, TECH)
+    connected = replace(d, cpa_cs=0.5 * d.c_cs, cpb_cs=0.5 * d.c_cs)
+    assert loop.carry_error_lsb(connected, cfg.y) > 1.0                     # all of it precharged
+    channel = replace(connected, cpa_pre_cs=0.0 * d.c_cs)
+    assert loop.carry_error_lsb(channel, cfg.y) < 1e-6
+    part = replace(connected, cpa_pre_cs=0.2 * d.c_cs)
+    assert _carry_vref(part, cfg.y) / d.vref_lsb == pytest.approx(1.1)     # C + C_pA,pre/2
+    v = _carry_vref(part, cfg.y)
+    assert loop.carry_error_lsb(replace(part, vref_lsb=v, vcm=v / 2), cfg.y) < 1e-6
+
+
 def _model_stages(d, n, carries):
     """P - N before every decision along the paths the transistor bench runs, from the behavioural model."""
     from silt_array.analysis.model import convert

@@ -30,6 +30,13 @@ class HybridDAC:
     vcm: float                # bottom-plate common mode of the MCS arrays during sampling
     c_pn: float = 0.0         # direct P-N coupling (adjacent comparator lines and tracks): a differential
                               # swing sees it twice, so it is not part of C_p,in to ground
+    cpa_pre_cs: np.ndarray | None = None   # the part of cpa_cs present while plate A is precharged (wiring,
+                              # junctions of the off switches); the rest is the connecting switch's channel,
+                              # which forms at connection from the node's own charge. None: all of cpa_cs
+
+    @property
+    def cpa_precharged(self) -> np.ndarray:
+        return self.cpa_cs if self.cpa_pre_cs is None else self.cpa_pre_cs
 
     @property
     def vref_cs(self) -> float:
@@ -90,7 +97,9 @@ def convert(dac: HybridDAC, vinp, vinn, comp: Comparator = Comparator(), rng=Non
         if steps[i] == "cs":
             k = k_cs
             c, ca, cb, vr = dac.c_cs[k], dac.cpa_cs[k], dac.cpb_cs[k], dac.vref_cs
-            qa, qb = (c + ca) * vr, -c * vr          # island charges: plate A at vr, plate B at 0
+            # island charges: plate A and its precharged parasitic at vr, plate B at 0; the channel part of
+            # ca joins the node uncharged (its common-mode charge is the same on both sides and cancels)
+            qa, qb = (c + dac.cpa_precharged[k]) * vr, -c * vr
             par = b == 0                              # parallel (A->P) when V_P < V_N
             qp = qp + np.where(par, qa, qb)
             qn = qn + np.where(par, qb, qa)

@@ -45,5 +45,5 @@ def dac_to_json(d: HybridDAC) -> dict:
 
 
 def dac_from_json(j: dict) -> HybridDAC:
-    arr = {"c_mcs_p", "c_mcs_n", "c_cs", "cpa_cs", "cpb_cs"}
-    return HybridDAC(**{k: (np.asarray(v, float) if k in arr else v) for k, v in j.items()})
+    arr = {"c_mcs_p", "c_mcs_n", "c_cs", "cpa_cs", "cpb_cs", "cpa_pre_cs"}
+    return HybridDAC(**{k: (np.asarray(v, float) if k in arr and v is not None else v) for k, v in j.items()})

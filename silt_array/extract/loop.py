@@ -45,8 +45,9 @@ def resolve(arch: str, n: int, x: int, y: int, cu_mcs: float, vref_msb: float, c
 
 
 def _effective_groups(dac: HybridDAC) -> tuple[np.ndarray, np.ndarray]:
-    """Units per coarse group (MSB first) and each group's effective weight C_k + C_pA,k/2."""
-    return 2.0 ** np.arange(len(dac.c_cs))[::-1], dac.c_cs + dac.cpa_cs / 2
+    """Units per coarse group (MSB first) and each group's effective weight C_k + C_pA,k/2 (the part of
+    C_pA that is precharged with the plate)."""
+    return 2.0 ** np.arange(len(dac.c_cs))[::-1], dac.c_cs + dac.cpa_precharged / 2
 
 
 def effective_coarse_unit(dac: HybridDAC) -> float:

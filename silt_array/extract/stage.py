@@ -1,11 +1,14 @@
 """`silt-array extract CONFIG`: the loop other generators never close.
 
-Pass k: tile the DAC (coarse unit width w_k), extract it with Magic (parasitic C, coupling kept), read every
+Pass k: tile the DAC (coarse unit lengths of pass k), extract it with Magic (parasitic C, coupling kept), read every
 group's effective weight from the extracted netlist, measure C_p,in on each comparator input in ngspice with
 the comparator's input devices and the sampling switches attached (all extracted), re-solve C_u,cs (4.2) and
-V_REF,LSB (4.3), and re-size the coarse unit group by group: each group's unit length (W kept, one outline)
-is set so that its effective weight C_k + C_pA,k/2 is units_k times the (4.2) target, which also takes out
-the part of a group's weight that does not scale with it. Converged when the predicted error at the
+V_REF,LSB (4.3), and re-size the coarse unit group by group. A group's plate-A parasitic is measured twice:
+connected (it loads the node) and in the hold state (what is precharged with the plate and so carries
+V_REF,MSB charge); the difference is the connecting switch's channel, which forms from the node's own
+charge and does not add to the group's weight. Each group's unit length (W kept, one outline) is set so
+that its effective weight C_k + C_pA,k/2 (precharged part) is units_k times the (4.2) target, which also
+takes out the part of a group's weight that does not scale with it. Converged when the predicted error at the
 coarse/fine carries is within CARRY_TOL_LSB and no group's length needs a further change.
 Then linearity from the extracted weights (first, unre-solved pass beside the final one), per corner, and a
 Monte Carlo on top of the extracted weights.
@@ -26,7 +29,9 @@ from ..analysis.model import with_unit_mismatch
 from ..datasheet.sources import dac_to_json, load_json
 from ..report import spec_table_md, write_stage
 from ..sar.stage import clocking, sar_config
+from ..sim import cpin as sim_cpin
 from ..sim import netlist as nl
+from ..sim.adc import Levels
 from ..sim import views as simviews
 from ..sim import weights as wts
 from ..tech import Corner, load as load_tech
@@ -39,22 +44,38 @@ SUBSTRATE = {"VSUBS": "VSS", "vsubs": "VSS"}
 T_HOT_K = 273.15 + 85
 
 
-def _measure_corners(tech, cfg, corners, workdir: Path, kw: dict) -> dict[str, dict]:
+def _measure(tech, cfg, corner: Corner, p: dict, workdir: Path) -> tuple[dict, dict]:
+    """C_p,in and plate parasitics with a group connected (cpin) and the plates in the hold state."""
+    return cpin.measure(tech, cfg, corner, workdir, **p["kw"]), plate_parasitics(tech, cfg, corner, p, workdir)
+
+
+def _measure_corners(tech, cfg, corners, workdir: Path, p: dict) -> dict[str, tuple[dict, dict]]:
     with ThreadPoolExecutor(max_workers=min(len(corners), 6)) as ex:
-        res = ex.map(lambda c: (c.name, cpin.measure(tech, cfg, c, workdir, **kw)), corners)
+        res = ex.map(lambda c: (c.name, _measure(tech, cfg, c, p, workdir)), corners)
     return dict(res)
 
 
-def _dac_model(cfg, w: wts.DacWeights, m: dict, vref_lsb: float) -> HybridDAC:
-    """Behavioural DAC from the extracted weights and the measured C_p,in / plate parasitics."""
+def plate_parasitics(tech, cfg, corner: Corner, p: dict, workdir: Path) -> dict[str, float]:
+    """C on each CS group's A / B plates in the hold state (every switch off, A at V_REF,MSB): the part of
+    a plate's parasitic that is there while it is precharged, unlike the connected-state value of cpin."""
+    kw = p["kw"]
+    lev = Levels(cfg.vdd, cfg.vref_msb, kw["vref_lsb"], kw["vref_lsb"] / 2, cfg.vref_msb / 2)
+    return sim_cpin.measure(tech, corner.process, corner.temp_c, p["flat"], kw["comp_text"], kw["comp_cell"],
+                            kw["sw_text"], kw["sw_cell"], lev, list(p["weights"].plates_cs), workdir / f"plates_{corner.name}")
+
+
+def _dac_model(cfg, w: wts.DacWeights, m: dict, vref_lsb: float, plates: dict | None = None) -> HybridDAC:
+    """Behavioural DAC from the extracted weights, the measured C_p,in / plate parasitics (connected state,
+    cpin) and, when given, the precharged part of plate A's parasitic (hold state, plate_parasitics)."""
     c_cs = np.asarray(w.c_cs)
     cpa = np.array([m[f"c_p_par{k}"] - m["c_p_base"] for k in range(cfg.x - 1)]) - c_cs
     cpb = np.array([m[f"c_p_anti{k}"] - m["c_p_base"] for k in range(cfg.x - 1)]) - c_cs
     cp_p = m["c_p_base"] - m["c_pn_base"] - sum(w.c_mcs["P"])
     cp_n = m["c_n_base"] - m["c_pn_base"] - sum(w.c_mcs["N"])
+    pre = None if plates is None else np.maximum([plates[f"A{k}"] - c for k, c in enumerate(c_cs)], 0.0)
     return HybridDAC(cfg.architecture, cfg.n, np.asarray(w.c_mcs["P"]), np.asarray(w.c_mcs["N"]), c_cs,
                      np.maximum(cpa, 0.0), np.maximum(cpb, 0.0), cp_p, cp_n, cfg.vref_msb, vref_lsb, vref_lsb / 2,
-                     m["c_pn_base"])
+                     m["c_pn_base"], pre)
 
 
 def _resolve(cfg, d: HybridDAC) -> dict:
@@ -82,7 +103,7 @@ def one_pass(tech, cfg, idx: int, cs_l: list[float] | None, work: Path) -> dict:
     kw = dict(dac_text=nl.text(flat), dac_name=flat.name, dac_pins=tuple(flat.pins), comp_text=comp.text,
               comp_cell=comp.cell, sw_text=sw.text, sw_cell=sw.cell,
               vref_lsb=design.sizing(cfg, tech)["vref_lsb_v"])
-    return {"dac": dac, "weights": w, "kw": kw, "pex": pex, "sources": {"comparator": comp_src, "switch": sw.source},
+    return {"dac": dac, "weights": w, "kw": kw, "pex": pex, "flat": flat, "sources": {"comparator": comp_src, "switch": sw.source},
             "cs_w_um": dac.cs_unit["w_um"], "cs_l_um": dac.cs_unit["l_um"]}
 
 
@@ -137,8 +158,8 @@ def run(cfg, args) -> bool:
     passes, models, cs_l = [], [], None
     for idx in (1, 2):
         p = one_pass(tech, cfg, idx, cs_l, work)
-        m = cpin.measure(tech, cfg, tt, work / f"pass{idx}", **p["kw"])
-        d = _dac_model(cfg, p["weights"], m, vref_lsb_0)
+        m, pl = _measure(tech, cfg, tt, p, work / f"pass{idx}")
+        d = _dac_model(cfg, p["weights"], m, vref_lsb_0, pl)
         sol = _resolve(cfg, d)
         d = replace(d, vref_lsb=sol["vref_lsb"], vcm=sol["vref_lsb"] / 2)
         model = float(np.mean([design.unit_cap(tech, p["cs_w_um"], v) for v in p["cs_l_um"]]))
@@ -150,7 +171,8 @@ def run(cfg, args) -> bool:
                "vref_lsb_eq43": sol["vref_lsb_43"], "cu_cs_drawn": sol["cu_cs_drawn"], "gain_error": sol["gain_error"],
                "carry_error_lsb": loop.carry_error_lsb(d, cfg.y),
                "coarse_binary_fit": loop.coarse_binary_fit(d),
-               "cpa_f": d.cpa_cs.tolist(), "cpb_f": d.cpb_cs.tolist(), "bench": m, "sources": p["sources"]}
+               "cpa_f": d.cpa_cs.tolist(), "cpa_precharged_f": d.cpa_precharged.tolist(), "cpb_f": d.cpb_cs.tolist(),
+               "bench": m, "plates": pl, "sources": p["sources"]}
         passes.append(rec)
         models.append((p, d))
         print(f"pass {idx}: C_p,in {d.cp_in_p*1e15:.2f}/{d.cp_in_n*1e15:.2f} fF, C_u,cs target "
@@ -166,13 +188,13 @@ def run(cfg, args) -> bool:
         abs(a - b) for a, b in zip(last["coarse_l_next_um"], last["coarse_l_um"])) <= 2 * tech.grid_um
     tr = transistor_carries(tech, cfg, final_p["kw"], final.vref_lsb, work / "carries")
     final = replace(final, vref_lsb=tr["vref_lsb"], vcm=tr["vref_lsb"] / 2)
-    corner_meas = _measure_corners(tech, cfg, list(cfg.corners), work / "corners", final_p["kw"])
+    corner_meas = _measure_corners(tech, cfg, list(cfg.corners), work / "corners", final_p)
     src = (f"extract.json: transistor-level carry transitions ({tr['corner']}, extracted last pass, "
            f"V_REF,LSB {tr['vref_lsb']*1e3:.3f} mV after its re-solve), codes either side of all {len(tr['measured'])} carries")
     spec = [{**cfg.spec["dnl"].evaluate(tr["worst_measured"]), "corner": f"{tr['corner']} carries", "source": src}]
     per_corner = {}
-    for name, m in corner_meas.items():
-        dc = replace(_dac_model(cfg, final_p["weights"], m, final.vref_lsb), vref_lsb=final.vref_lsb, vcm=final.vcm)
+    for name, (m, pl) in corner_meas.items():
+        dc = replace(_dac_model(cfg, final_p["weights"], m, final.vref_lsb, pl), vref_lsb=final.vref_lsb, vcm=final.vcm)
         lin = _linearity(dc)
         per_corner[name] = {**lin, "cp_in_p": dc.cp_in_p, "cp_in_n": dc.cp_in_n}
         src = "extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch)"
