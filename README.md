@@ -28,7 +28,7 @@ Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_
 | sar | SAR controller (gate-level Verilog, Icarus all-code test, ngspice non-overlap with the real switch cells, power) | `sar.json` |
 | tile | common-centroid arrays with dummy rings, routing, GDS/SPICE/LEF per cell, Verilog-A of the DAC, DRC/LVS | `tile.json` |
 | verify | the compiler's own layout check (rings, shields, centroids, comparator-input layers); `--gds` for an edited GDS | `verify.json` |
-| extract | the loop: extract, read C_p,in and group weights, re-solve (4.2)/(4.3), re-size, regenerate; then the code transitions at all coarse/fine carries at transistor level (tt, 27 °C) and V_REF,LSB re-solved from them (~45 min); linearity, Monte Carlo | `extract.json` |
+| extract | the loop: extract, read C_p,in, group weights and the CS plates' precharged parasitics, re-solve (4.2)/(4.3), re-size each coarse group's unit length, regenerate; then the code transitions at all coarse/fine carries at transistor level (tt, 27 °C) and V_REF,LSB re-solved from them (~45 min); linearity, Monte Carlo | `extract.json` |
 | sim | transistor-level conversions of the whole ADC from the extracted views | `sim.json` |
 | datasheet | `datasheet.md` / `.html` from the stage results | |
 | check | every line of the fixed specification table; non-zero exit if any fails or is missing (`--plant cu-cs-scale=1.03`) | `check.json` |
