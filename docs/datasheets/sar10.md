@@ -6,11 +6,11 @@
 
 | line | status | evaluations | worst margin |
 |---|---|---|---|
-| power_total | **FAIL** | 6 | -25.49 uW at ff_85C |
-| dnl | **FAIL** | 8 | -4.682 LSB at mc |
-| inl | **FAIL** | 7 | -5.162 LSB at tt_85C |
-| enob | **FAIL** | 7 | -1.821 bit at ff_85C |
-| comp_noise_rms | PASS | 1 | +0.1349 LSB at - |
+| power_total | **FAIL** | 6 | -25.52 uW at ff_85C |
+| dnl | **FAIL** | 8 | -2.619 LSB at tt_27C carries |
+| inl | **FAIL** | 7 | -0.5702 LSB at ff_85C |
+| enob | **FAIL** | 7 | -0.1892 bit at mc |
+| comp_noise_rms | PASS | 1 | +0.1397 LSB at - |
 | comp_offset_sigma | **FAIL** | 1 | -1.293 mV at - |
 | dac_area | **FAIL** | 1 | -0.01463 mm2 at - |
 
@@ -20,35 +20,35 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 
 | line | where | value | limit | margin | pass | source |
 |---|---|---|---|---|---|---|
-| power_total | ff_85C | 50.49 uW | ≤ 25 | -25.49 | **FAIL** | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | ff_m40C | 13.55 uW | ≤ 25 | +11.45 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | ss_85C | 14.93 uW | ≤ 25 | +10.07 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | ss_m40C | 12.91 uW | ≤ 25 | +12.09 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | tt_85C | 20.67 uW | ≤ 25 | +4.333 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| power_total | tt_m40C | 13.19 uW | ≤ 25 | +11.81 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
-| dnl | ff_85C | 4.774 LSB | abs ≤ 0.5 | -4.274 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ff_m40C | 2.881 LSB | abs ≤ 0.5 | -2.381 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | mc | 5.182 LSB | abs ≤ 0.5 | -4.682 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| dnl | ss_85C | 4.162 LSB | abs ≤ 0.5 | -3.662 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | ss_m40C | 1.468 LSB | abs ≤ 0.5 | -0.9676 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_27C carries | 3.583 LSB | abs ≤ 0.5 | -3.083 | **FAIL** | extract.json: transistor-level carry transitions (tt_27C, extracted last pass, V_REF,LSB 110.819 mV after its re-solve), codes either side of all 31 carries |
-| dnl | tt_85C | 5.082 LSB | abs ≤ 0.5 | -4.582 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_m40C | 1.91 LSB | abs ≤ 0.5 | -1.41 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_85C | 6.145 LSB | abs ≤ 1 | -5.145 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ff_m40C | 3.429 LSB | abs ≤ 1 | -2.429 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | mc | 4.563 LSB | abs ≤ 1 | -3.563 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| inl | ss_85C | 4.898 LSB | abs ≤ 1 | -3.898 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | ss_m40C | 2.187 LSB | abs ≤ 1 | -1.187 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_85C | 6.162 LSB | abs ≤ 1 | -5.162 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | tt_m40C | 1.908 LSB | abs ≤ 1 | -0.9079 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_85C | 7.179 bit | ≥ 9 | -1.821 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ff_m40C | 8.122 bit | ≥ 9 | -0.8776 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | mc | 7.696 bit | ≥ 9 | -1.304 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner)); worst run |
-| enob | ss_85C | 7.624 bit | ≥ 9 | -1.376 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | ss_m40C | 8.413 bit | ≥ 9 | -0.5869 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_85C | 7.322 bit | ≥ 9 | -1.678 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | tt_m40C | 8.406 bit | ≥ 9 | -0.5935 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| comp_noise_rms | - | 0.06511 LSB | ≤ 0.2 | +0.1349 | PASS | cells/comparator.json |
+| power_total | ff_85C | 50.52 uW | ≤ 25 | -25.52 | **FAIL** | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ff_m40C | 13.6 uW | ≤ 25 | +11.4 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ss_85C | 14.97 uW | ≤ 25 | +10.03 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | ss_m40C | 12.96 uW | ≤ 25 | +12.04 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_85C | 20.7 uW | ≤ 25 | +4.297 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| power_total | tt_m40C | 13.24 uW | ≤ 25 | +11.76 | PASS | sim stage, carries runs (6 conversions): supplies and references (transistor level) + logic estimate (sar.json (estimate: dynamic 2.91 uW + leakage bound)) |
+| dnl | ff_85C | 1.075 LSB | abs ≤ 0.5 | -0.5753 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ff_m40C | 0.4415 LSB | abs ≤ 0.5 | +0.05855 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | mc | 0.8511 LSB | abs ≤ 0.5 | -0.3511 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: spec limits (comparator not characterised yet)); worst run |
+| dnl | ss_85C | 1.079 LSB | abs ≤ 0.5 | -0.5786 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | ss_m40C | 0.6628 LSB | abs ≤ 0.5 | -0.1628 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_27C carries | 3.119 LSB | abs ≤ 0.5 | -2.619 | **FAIL** | extract.json: transistor-level carry transitions (tt_27C, extracted last pass, V_REF,LSB 114.197 mV after its re-solve), codes either side of all 31 carries |
+| dnl | tt_85C | 0.9763 LSB | abs ≤ 0.5 | -0.4763 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_m40C | 0.6136 LSB | abs ≤ 0.5 | -0.1136 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_85C | 1.57 LSB | abs ≤ 1 | -0.5702 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ff_m40C | 0.6602 LSB | abs ≤ 1 | +0.3398 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | mc | 1.026 LSB | abs ≤ 1 | -0.02584 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: spec limits (comparator not characterised yet)); worst run |
+| inl | ss_85C | 1.515 LSB | abs ≤ 1 | -0.5145 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | ss_m40C | 1.129 LSB | abs ≤ 1 | -0.129 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_85C | 1.399 LSB | abs ≤ 1 | -0.3993 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| inl | tt_m40C | 0.9059 LSB | abs ≤ 1 | +0.09407 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_85C | 8.891 bit | ≥ 9 | -0.1091 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ff_m40C | 9.654 bit | ≥ 9 | +0.6542 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | mc | 8.811 bit | ≥ 9 | -0.1892 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: spec limits (comparator not characterised yet)); worst run |
+| enob | ss_85C | 8.928 bit | ≥ 9 | -0.07188 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | ss_m40C | 9.219 bit | ≥ 9 | +0.2194 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_85C | 8.97 bit | ≥ 9 | -0.02967 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| enob | tt_m40C | 9.38 bit | ≥ 9 | +0.3804 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| comp_noise_rms | - | 0.06026 LSB | ≤ 0.2 | +0.1397 | PASS | cells/comparator.json |
 | comp_offset_sigma | - | 1.543 mV | ≤ 0.25 | -1.293 | **FAIL** | cells/comparator.json |
 | dac_area | layout | 0.04463 mm2 | ≤ 0.03 | -0.01463 | **FAIL** | tile.json area (bounding box) |
 
@@ -82,12 +82,12 @@ Bounding box 310.4 × 143.8 µm = 0.04463 mm²
 
 ## Extraction loop
 
-| pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse W (µm) | V_REF,LSB (mV) | carry error (LSB) |
+| pass | C_p,in P (fF) | C_p,in N (fF) | C_u,cs target (fF) | C_u,cs extracted (fF) | coarse unit W × L per group (µm) | V_REF,LSB (mV) | carry error (LSB) |
 |---|---|---|---|---|---|---|---|
-| 1 | 520.19 | 483.56 | 55.805 | 55.421 | 4.075 | 115.162 | 3.0682 |
-| 2 | 520.25 | 483.63 | 55.810 | 55.774 | 4.095 | 115.895 | 3.0901 |
+| 1 | 520.19 | 483.56 | 55.805 | 53.412 | 4.075 × 4.075, 4.075, 4.075, 4.075 | 110.987 | 0.9297 |
+| 2 | 520.29 | 483.64 | 55.805 | 55.844 | 4.075 × 4.330, 4.345, 4.365, 4.360 | 116.039 | 0.3011 |
 
-Last step at transistor level (tt_27C, extracted DAC, both sampling switches and the comparator as loads, the controller's timing with a 40 ns DAC window): code transitions either side of every coarse/fine carry. V_REF,LSB 115.895 mV (capacitance model) gives a worst carry DNL of 4.828 LSB; re-solved from the carries, 110.819 mV gives 3.583 LSB (measured again at that value). The reference voltages below are the re-solved ones.
+Last step at transistor level (tt_27C, extracted DAC, both sampling switches and the comparator as loads, the controller's timing with a 40 ns DAC window): code transitions either side of every coarse/fine carry. V_REF,LSB 116.039 mV (capacitance model) gives a worst carry DNL of 3.566 LSB; re-solved from the carries, 114.197 mV gives 3.119 LSB (measured again at that value). The reference voltages below are the re-solved ones.
 
 ## Pins
 
@@ -96,7 +96,7 @@ Last step at transistor level (tt_27C, extracted DAC, both sampling switches and
 ## Reference voltages the user supplies
 
 - VREFH (V_REF,MSB): 1.2 V
-- VREFL (V_REF,LSB): 0.11082 V
-- VCM: 0.055409 V
+- VREFL (V_REF,LSB): 0.1142 V
+- VCM: 0.057098 V
 
 
