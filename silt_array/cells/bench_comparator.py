@@ -3,7 +3,10 @@
 - transient(): decision time at +-1/2 LSB over input common modes, energy per decision (supply charge over
   one bit slot) and kickback onto the DAC nodes (inputs held only by C_DAC per side).
 - input_cap(): small-signal capacitance per input in reset (the state while the DAC settles) and evaluation.
-- offset_mc(): Monte Carlo offset with the kit's mismatch sections (setseed + mc_source per run, bisection).
+- offset_mc(): Monte Carlo offset with the kit's mismatch sections (setseed + mc_source per run, bisection),
+  raw (trim code 0) and after the foreground calibration of the trim (the code with the smallest |offset|);
+  comp_offset_sigma is signed off on the trimmed residual, the raw sigma is reported beside it.
+- trim_sweep(): offset against trim code on nominal devices: polarity, step and range of the trim.
 - noise(): transient noise. ngspice has no device noise in transient, so trnoise sources stand in for it:
     1. a noiseless evaluation at zero input gives the node voltages at two instants: t_int, mid-integration
        (x-node common mode VDD - DV_INT), where the input pair dominates, and t_reg, start of regeneration
@@ -34,9 +37,11 @@ from scipy.stats import norm
 
 from ..sim import ngspice
 from ..tech import Corner, Technology
+from . import comparator as comp_cell
 
 _HERE = Path(__file__).parent
-PINS = ("inp", "inn", "clk", "outp", "outn", "vdd", "vss")
+PINS = tuple(comp_cell.PINS)          # the cell's pins, trim bits (trp<k>, trn<k>) at the end
+TRIM = tuple(comp_cell.trim_pins())
 SUBSTRATE_NAMES = ("VSUBS", "vsubs", "SUB", "0")
 NODES = ("xp", "xn", "tail", "an", "ap")
 F_WHITE = (1e8, 1e9)        # white-floor band of the gate-referred noise (Hz)
@@ -116,7 +121,8 @@ def _roles(mos: list[Mos]) -> tuple[dict[str, str], list[Mos]]:
     if len({x[m.g] for m in pair if m.g == "inp"}) != 1 or len({x[m.g] for m in pair if m.g == "inn"}) != 1:
         raise ValueError("input-pair fingers do not share their drains")
     names = {tail: "tail", x["inp"]: "xp", x["inn"]: "xn"}
-    latn = [m for m in mos if m.kind == "n" and m.g not in ("inp", "inn", "clk") and {m.d, m.s} & {x["inp"], x["inn"]}]
+    latn = [m for m in mos if m.kind == "n" and m.g not in ("inp", "inn", "clk", *TRIM)
+            and {m.d, m.s} & {x["inp"], x["inn"]}]
     for m in latn:
         names[other(m, x["inp"] if x["inp"] in (m.d, m.s) else x["inn"])] = (
             "an" if x["inp"] in (m.d, m.s) else "ap")
@@ -127,6 +133,10 @@ def _roles(mos: list[Mos]) -> tuple[dict[str, str], list[Mos]]:
             role = "pair"
         elif m in latn:
             role = "latn"
+        elif m.g in TRIM:
+            if m.d != m.s or m.d not in (x["inp"], x["inn"]) or m.kind != "n":
+                raise ValueError(f"trim device {m.name} is not a MOS capacitor on xp / xn")
+            role = "trim"
         elif m.g == "clk":
             role = "tail" if m.kind == "n" else "reset"
         elif nets & {"outp", "outn"}:
@@ -231,6 +241,15 @@ class BenchSetup:
                                  # memory, decisions alternated)
     mc_runs: int = 30
     mc_seed: int = 1
+    trim_code: int = 0           # trim code of every bench but the offset ones (comparator.trim_bits): the
+                                 # nominal devices' offset is below half a step, calibration picks 0
+    trim_probe: int = 16         # offset MC: code of the slope probe (sign of the raw offset)
+    trim_walk: int = 6           # offset MC: most codes walked past the slope's prediction
+
+
+def trim_sources(vdd: float, code: int = 0) -> str:
+    """Voltage sources on the trim pins for signed trim code `code` (VTRP<k>, VTRN<k>: the names `alter` uses)."""
+    return "\n".join(f"V{pn.upper()} {pn} 0 {lvl * vdd:g}" for pn, lvl in comp_cell.trim_bits(code).items())
 
 
 def _fill(template: str, **kw) -> str:
@@ -257,6 +276,7 @@ def transient(tech: Technology, s: BenchSetup, dut_path: Path, process: str, tem
     """{temp: {"by_cm": {cm: metrics}, ...}} for one model section."""
     wd = Path(workdir) / f"tran_{process}"
     deck = _fill("comparator_tran.sp", LIB=tech.lib_line(process), DUT=dut_path, PINS=" ".join(PINS),
+                 TRIM=trim_sources(s.vdd, s.trim_code),
                  CELL=_cell_of(dut_path), VCM=s.vcm, CDAC=s.c_dac_f, VIN=s.lsb / 2,
                  TEMPS=" ".join(map(_fmt, temps)), CMS=" ".join(map(_fmt, s.cms)),
                  TSTEP=10e-12, TSTOP=s.t0_s + s.t_slot_s, TMAX=20e-12, **_clock(s, s.t_eval_s, 2 * s.t_slot_s))
@@ -316,6 +336,7 @@ def input_cap(tech: Technology, s: BenchSetup, dut_path: Path, process: str, tem
     res: dict[float, dict] = {tc: {} for tc in temps}
     for state, vclk, dv in (("reset", 0.0, 0.0), ("eval", s.vdd, s.lsb)):
         deck = _fill("comparator_ac.sp", LIB=tech.lib_line(process), DUT=dut_path, PINS=" ".join(PINS),
+                     TRIM=trim_sources(s.vdd, s.trim_code),
                      CELL=_cell_of(dut_path), VDD=s.vdd, VCLK=vclk, VCMP=s.vcm + dv / 2, VCMN=s.vcm - dv / 2,
                      TEMPS=" ".join(map(_fmt, temps)), FAC=s.f_ac_hz)
         out = ngspice.run(deck, Path(workdir) / f"ac_{process}_{state}", "ac")
@@ -324,18 +345,17 @@ def input_cap(tech: Technology, s: BenchSetup, dut_path: Path, process: str, tem
     return res
 
 
-# ---------------------------------------------------------------- offset Monte Carlo
-_MC_RUN = """setseed {seed}
-mc_source
-option temp={temp}
-let lo = -{vrange}
-let hi = {vrange}
+# ---------------------------------------------------------------- offset Monte Carlo, foreground trim
+def _bisect(s: BenchSetup, var: str) -> str:
+    """Control text: the differential input (V) at which the decision flips, by bisection, into `var`."""
+    return f"""let lo = -{s.vrange}
+let hi = {s.vrange}
 let j = 0
-while j < {nbis}
+while j < {s.nbis}
   let mid = (lo + hi) / 2
   let half = mid / 2
   alter vd dc = $&half
-  tran {tstep:g} {tstop:g} 0 {tmax:g}
+  tran {20e-12:g} {s.t0_s + s.t_bis_s:g} 0 {50e-12:g}
   let vo = v(outp) - v(outn)
   let last = vo[length(vo) - 1]
   if last > 0
@@ -346,25 +366,138 @@ while j < {nbis}
   destroy all
   let j = j + 1
 end
-let os = (lo + hi) / 2
-echo MC {run} {seed} $&os"""
+let {var} = (lo + hi) / 2"""
+
+
+def _set_code(s: BenchSetup, var: str) -> str:
+    """Control text: drive the trim pins with the signed code in vector `var` (comparator.trim_bits)."""
+    bits = comp_cell.TRIM_BITS
+    out = [f"let tc_r = abs({var})", f"let tc_n = {var} gt 0", f"let tc_p = {var} lt 0"]
+    for k in reversed(range(bits)):
+        out += [f"let tc_b = floor(tc_r / {2 ** k})", f"let tc_r = tc_r - tc_b * {2 ** k}",
+                f"let tc_v = tc_b * tc_p * {s.vdd:g}", f"alter vtrp{k} dc = $&tc_v",
+                f"let tc_v = tc_b * tc_n * {s.vdd:g}", f"alter vtrn{k} dc = $&tc_v"]
+    return "\n".join(out)
+
+
+def _mc_run(s: BenchSetup, run: int, seed: int, temp: float) -> str:
+    """One Monte Carlo sample and its foreground calibration (see offset_mc)."""
+    cmax = 2 ** comp_cell.TRIM_BITS - 1
+    return f"""setseed {seed}
+mc_source
+option temp={_fmt(temp)}
+let code = 0
+{_set_code(s, "code")}
+{_bisect(s, "os0")}
+let c1 = {s.trim_probe}
+if os0 lt 0
+  let c1 = -{s.trim_probe}
+end
+{_set_code(s, "c1")}
+{_bisect(s, "os1")}
+let slope = abs((os0 - os1) / c1)
+let cc = floor(os0 / slope + 0.5)
+if cc gt {cmax}
+  let cc = {cmax}
+end
+if cc lt -{cmax}
+  let cc = -{cmax}
+end
+{_set_code(s, "cc")}
+{_bisect(s, "oc")}
+let dir = 1
+if oc lt 0
+  let dir = -1
+end
+let cbest = cc
+let obest = oc
+let nwalk = 0
+let go = 1
+while go gt 0
+  let cn = cc + dir
+  if abs(cn) gt {cmax}
+    let go = 0
+  else
+    {_set_code(s, "cn").replace(chr(10), chr(10) + "    ")}
+    {_bisect(s, "on").replace(chr(10), chr(10) + "    ")}
+    let nwalk = nwalk + 1
+    if abs(on) lt abs(obest)
+      let cbest = cn
+      let obest = on
+    end
+    if (on * oc gt 0) & (nwalk lt {s.trim_walk})
+      let cc = cn
+      let oc = on
+    else
+      let go = 0
+    end
+  end
+end
+echo MC {run} {seed} $&os0 $&os1 $&slope $&cbest $&obest $&nwalk"""
 
 
 def offset_mc(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, workdir: Path) -> dict:
-    """Offsets (V, differential input at which the decision flips) of s.mc_runs mismatch samples."""
-    runs = "\n".join(_MC_RUN.format(run=k, seed=s.mc_seed + k, temp=_fmt(corner.temp_c), vrange=s.vrange,
-                                     nbis=s.nbis, tstep=20e-12, tstop=s.t0_s + s.t_bis_s, tmax=50e-12)
-                      for k in range(s.mc_runs))
+    """Raw and trimmed offsets (V, differential input at which the decision flips) of s.mc_runs mismatch
+    samples (setseed mc_seed + k, mc_source: the same samples as before the trim existed, drawn now with the
+    trim devices' own mismatch too).
+
+    Per sample, the foreground calibration the trim is made for: (1) the raw offset os0 at code 0; (2) the
+    offset at a probe code of the sign that lowers |os0| (+-trim_probe) gives this sample's step per code;
+    (3) the code it predicts, round(os0 / step), clipped to the range, is measured; (4) codes are walked one
+    at a time in the direction the measured offset asks for (the trim's polarity: a positive offset needs a
+    higher code, comparator.trim_bits) until the offset changes sign (or the range ends, or trim_walk
+    codes); (5) the walked code with the smallest |offset| is taken and its measured offset is the
+    residual. On a monotone trim (5) is the code minimising |offset|; a wrong-polarity trim walks away from
+    zero and its residual grows, which the spec line comp_offset_sigma then catches.
+    Limits: the bisection resolution is 2 vrange / 2^nbis (20 uV); the calibration is noiseless (a hardware
+    calibration deciding by the comparator's own noisy decisions adds about the noise sigma / sqrt(number of
+    decisions averaged) and, deciding only on the sign, leaves the one-sided residual [0, step))."""
+    runs = "\n".join(_mc_run(s, k, s.mc_seed + k, corner.temp_c) for k in range(s.mc_runs))
     deck = _fill("comparator_mc.sp", LIB=tech.lib_line(corner.process, mismatch=True), DUT=dut_path,
                  PINS=" ".join(PINS), CELL=_cell_of(dut_path), VCM=s.vcm, RUNS=runs,
+                 TRIM=trim_sources(s.vdd, 0), **_clock(s, s.t_bis_s + 1e-9, 4 * s.t_bis_s))
+    out = ngspice.run(deck, Path(workdir) / f"mc_{corner.name}", "mc", timeout=7200)
+    rows = [[float(x) for x in m.groups()] for m in re.finditer(r"^MC\s+" + r"\s+".join([r"(\S+)"] * 8), out, re.M)]
+    if len(rows) != s.mc_runs:
+        raise ngspice.NgspiceError(f"offset MC {corner.name}: {len(rows)} of {s.mc_runs} runs reported")
+    a = np.array(rows)
+    raw, probe, step, code, trimmed = a[:, 2], a[:, 3], a[:, 4], a[:, 5].astype(int), a[:, 6]
+    edge = s.vrange * (1 - 2.0 ** (1 - s.nbis))
+    cmax = 2 ** comp_cell.TRIM_BITS - 1
+    return {"offsets_v": trimmed.tolist(), "mean_v": float(trimmed.mean()), "sigma_v": float(trimmed.std(ddof=1)),
+            "what": "trimmed residual: offset at the code the foreground calibration picks (offset_mc docstring)",
+            "raw_offsets_v": raw.tolist(), "raw_mean_v": float(raw.mean()), "raw_sigma_v": float(raw.std(ddof=1)),
+            "codes": code.tolist(), "step_v": step.tolist(), "probe_offsets_v": probe.tolist(),
+            "walked": a[:, 7].astype(int).tolist(),
+            "codes_at_limit": int(np.sum(np.abs(code) == cmax)),
+            "range_v": float(np.median(step) * cmax), "range_sigmas": float(np.median(step) * cmax / raw.std(ddof=1)),
+            "runs": int(len(a)), "seed": s.mc_seed, "clipped": int(np.sum(np.abs(raw) > edge)),
+            "clipped_trimmed": int(np.sum(np.abs(trimmed) > edge))}
+
+
+def trim_sweep(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, workdir: Path,
+               codes: tuple[int, ...] | None = None) -> dict:
+    """Offset against trim code without mismatch (nominal devices): the trim's polarity, step and range at
+    one corner. `codes` defaults to -max, -max/2, 0, +max/2, +max. Fits offset = a - step x code; a positive
+    step is the polarity trim_bits() promises (a positive code lowers the offset)."""
+    cmax = 2 ** comp_cell.TRIM_BITS - 1
+    codes = tuple(codes or (-cmax, -(cmax + 1) // 2, 0, (cmax + 1) // 2, cmax))
+    body = [f"option temp={_fmt(corner.temp_c)}"]
+    for c in codes:
+        body += [f"let code = {c}", _set_code(s, "code"), _bisect(s, "os"), f"echo SWEEP {c} $&os"]
+    deck = _fill("comparator_mc.sp", LIB=tech.lib_line(corner.process), DUT=dut_path, PINS=" ".join(PINS),
+                 CELL=_cell_of(dut_path), VCM=s.vcm, RUNS="\n".join(body), TRIM=trim_sources(s.vdd, 0),
                  **_clock(s, s.t_bis_s + 1e-9, 4 * s.t_bis_s))
-    out = ngspice.run(deck, Path(workdir) / f"mc_{corner.name}", "mc")
-    os_ = np.array([float(m.group(3)) for m in re.finditer(r"^MC\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)])
-    if len(os_) != s.mc_runs:
-        raise ngspice.NgspiceError(f"offset MC {corner.name}: {len(os_)} of {s.mc_runs} runs reported")
-    clipped = int(np.sum(np.abs(os_) > s.vrange * (1 - 2.0 ** (1 - s.nbis))))
-    return {"offsets_v": os_.tolist(), "mean_v": float(os_.mean()), "sigma_v": float(os_.std(ddof=1)),
-            "runs": int(len(os_)), "seed": s.mc_seed, "clipped": clipped}
+    out = ngspice.run(deck, Path(workdir) / f"sweep_{corner.name}", "sweep")
+    got = {int(m.group(1)): float(m.group(2)) for m in re.finditer(r"^SWEEP\s+(\S+)\s+(\S+)", out, re.M)}
+    if sorted(got) != sorted(codes):
+        raise ngspice.NgspiceError(f"trim sweep {corner.name}: codes {sorted(got)} of {sorted(codes)}")
+    c = np.array(sorted(got), float)
+    o = np.array([got[int(x)] for x in c])
+    slope, icpt = np.polyfit(c, o, 1)
+    return {"codes": c.astype(int).tolist(), "offsets_v": o.tolist(), "step_v": float(-slope),
+            "offset0_v": got[0], "range_lo_v": float(o[-1] - got[0]), "range_hi_v": float(o[0] - got[0]),
+            "monotone": bool(np.all(np.diff(o) < 0)), "nonlinearity_v": float(np.max(np.abs(o - (icpt + slope * c))))}
 
 
 # ---------------------------------------------------------------- transient noise
@@ -461,6 +594,7 @@ def nominal(tech: Technology, s: BenchSetup, dut: Dut, corner: Corner, workdir: 
     quiet.write_text(dut.text)
     nodes = " ".join(f"v(x1.{n})" for n in NODES)
     deck = _fill("comparator_snap.sp", LIB=tech.lib_line(corner.process), TEMP=_fmt(corner.temp_c), DUT=quiet,
+                 TRIM=trim_sources(s.vdd, s.trim_code),
                  PINS=" ".join(PINS), CELL=dut.cell, VCM=s.vcm, NODES=nodes, VRANGE=s.vrange, NBIS=s.nbis + 3,
                  TSTEP=10e-12, TSTOP=s.t0_s + s.t_bis_s, TMAX=20e-12, **_clock(s, s.t_bis_s + 1e-9, 4 * s.t_bis_s))
     out = ngspice.run(deck, wd, "snap")
@@ -503,6 +637,7 @@ def noise(tech: Technology, s: BenchSetup, dut: Dut, corner: Corner, workdir: Pa
     stair_p, tstop = _stair(s, levels, 1.0)
     stair_n, _ = _stair(s, levels, -1.0)
     deck = _fill("comparator_trnoise.sp", LIB=tech.lib_line(corner.process), TEMP=_fmt(corner.temp_c),
+                 TRIM=trim_sources(s.vdd, s.trim_code),
                  DUT=noisy, PINS=" ".join(PINS), CELL=dut.cell, VCM=s.vcm, STAIRP=stair_p, STAIRN=stair_n,
                  NAIN=f"{trnoise_amplitude(dens['pair'], s.nt_s):.6g}", NT=s.nt_s, TSTEP=0.25e-9, TSTOP=tstop,
                  **_clock(s, s.t_eval_n_s, s.t_per_n_s))

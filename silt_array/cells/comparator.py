@@ -7,6 +7,21 @@ Circuit (clk high = evaluate, clk low = reset):
     M5/M6  latch PMOS: an (gate ap), ap (gate an) to vdd                 pfet_01v8_lvt
     R1..R4 reset PMOS (clk): an, ap, xp, xn to vdd                       pfet_01v8_lvt
     inverters an -> outp, ap -> outn (outputs low in reset; inp > inn makes outp high)
+    TP/TN  offset trim (foreground calibration): on each integrating node a bank of binary-weighted MOS
+           capacitors, nfet_01v8_lvt W_trim x L_trim unit fingers with drain and source on the node (xp / xn)
+           and the gate on a trim bit (trp<k> / trn<k>, 2^k fingers for bit k)            nfet_01v8_lvt
+
+Offset trim. A bit at VDD puts an inversion channel under its fingers once the node has fallen one threshold
+below VDD in the integration phase, so that side integrates on a larger capacitance, falls more slowly and
+the comparator needs more input on that side: trp bits raise the offset (decision at inp - inn = +V_os),
+trn bits lower it. A bit at VSS leaves only the fingers' junction and overlap capacitance, the same on both
+sides (the banks are mirror images), so code 0 (all bits low) is the untrimmed comparator with a slightly
+larger node capacitance. Gate-on-bit rather than gate-on-node: the channel engages only in the second half
+of the integration, so one minimum finger (0.42 x 0.35 um) moves the offset by about 0.3-0.5 mV instead of
+~0.8 mV (schematic, tt 27 C), which the 0.25 mV residual (step / sqrt(12) plus calibration error) needs;
+the bank on a node draws no static current and needs no switch in series with the node. The signed trim
+code c (-(2^B - 1) .. 2^B - 1) sets the trn bank to c when c > 0 and the trp bank to -c when c < 0
+(trim_bits(): the pin voltages of a code).
 """
 from __future__ import annotations
 
@@ -19,7 +34,40 @@ import klayout.db as kdb
 from ..tech import Technology
 from .common import Cell
 
-PINS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
+BASE_PINS = ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]
+TRIM_BITS = 5                      # bits per side; the pin list below is fixed by it
+
+
+def trim_pins(bits: int = TRIM_BITS) -> list[str]:
+    return [f"trp{k}" for k in range(bits)] + [f"trn{k}" for k in range(bits)]
+
+
+PINS = BASE_PINS + trim_pins()     # trim control pins at the end: existing instantiations extend simply
+
+
+def trim_bits(code: int, bits: int = TRIM_BITS) -> dict[str, int]:
+    """Pin -> logic level (0/1) of signed trim code `code`: c > 0 engages trn (lowers the offset), c < 0 trp."""
+    if abs(code) > 2 ** bits - 1:
+        raise ValueError(f"trim code {code} outside +-{2 ** bits - 1}")
+    out = {pn: 0 for pn in trim_pins(bits)}
+    side = "trn" if code > 0 else "trp"
+    for k in range(bits):
+        if abs(code) >> k & 1:
+            out[f"{side}{k}"] = 1
+    return out
+
+
+# Trim code of the converter-level benches (extract: C_p,in and carry transitions; sim: C on P/N and the full
+# ADC). They simulate nominal devices, whose offset (cells/comparator.json: trim.offset0_v, the systematic
+# ~0.1 mV) is below half a trim step, so the calibration picks code 0 for them; mismatch enters those benches
+# as a series offset drawn with the TRIMMED residual sigma (offset_mc.sigma_v), the offset the calibrated
+# converter sees. Code 0 also keeps every trim capacitor off: the nominal load on xp / xn.
+SYSTEM_TRIM_CODE = 0
+
+
+def trim_tie(low: str, high: str, code: int = SYSTEM_TRIM_CODE) -> str:
+    """Nets for the trim pins of an instance (appended after its vss): `high` for a set bit, `low` else."""
+    return " ".join(high if v else low for v in trim_bits(code).values())
 
 
 @dataclass(frozen=True)
@@ -37,17 +85,27 @@ class CompParams:
     nf_lp: int = 2         # latch PMOS, per side (even)
     nf_bp: int = 2         # inverter PMOS, per side
     nf_rst: int = 1        # each reset PMOS
-    l: float = 0.35        # every device but the input pair
+    l: float = 0.35        # every device but the input pair and the trim
+    w_trim: float = 0.42   # trim unit finger (MOS capacitor) width
+    l_trim: float = 0.35   # and length
+
+    @property
+    def trim_bits(self) -> int:
+        return TRIM_BITS
 
     @classmethod
     def from_dict(cls, d: dict | None) -> "CompParams":
         return cls(**(d or {}))
 
 
-def devices(p: CompParams) -> list[tuple[str, str, str, str, str, str, float, float, int]]:
-    """(name, kind, d, g, s, b, W_total, L, nf) of every transistor."""
+def devices(p: CompParams, trim_swapped: bool = False) -> list[tuple[str, str, str, str, str, str, float, float, int]]:
+    """(name, kind, d, g, s, b, W_total, L, nf) of every transistor. `trim_swapped` plants a fault for the
+    tests: each trim bank on the other node (trp bits on xn), a trim of the wrong polarity."""
     n, pk = "nfet", "pfet"
-    return [
+    xa, xb = ("xn", "xp") if trim_swapped else ("xp", "xn")
+    trim = [(f"T{side.upper()}{k}", n, x, f"tr{side}{k}", x, "vss", p.w_trim * 2 ** k, p.l_trim, 2 ** k)
+            for side, x in (("p", xa), ("n", xb)) for k in range(p.trim_bits)]
+    return trim + [
         ("M1", n, "xp", "inp", "tail", "vss", p.w_in * p.nf_in, p.l_in, p.nf_in),
         ("M2", n, "xn", "inn", "tail", "vss", p.w_in * p.nf_in, p.l_in, p.nf_in),
         ("MT", n, "tail", "clk", "vss", "vss", p.w_n * p.nf_tail, p.l, p.nf_tail),
@@ -66,13 +124,14 @@ def devices(p: CompParams) -> list[tuple[str, str, str, str, str, str, float, fl
     ]
 
 
-def netlist(tech: Technology, p: CompParams, name: str = "comparator", fingers: bool = False) -> str:
+def netlist(tech: Technology, p: CompParams, name: str = "comparator", fingers: bool = False,
+            trim_swapped: bool = False) -> str:
     """The LVS reference (one line per device, W total, nf fingers), or with fingers=True one instance per
     finger, as Magic extracts them: the form to simulate. ngspice picks the model bin by the total W but
     evaluates the binned parameters at W/nf, which for the 1 um fingers here lands outside the bin (BSIM4
     stops on pclm < 0 in the mismatch sections); single-finger instances also draw mismatch per finger."""
     lines = [f".subckt {name} {' '.join(PINS)}"]
-    for dev, kind, d, g, s, b, w, l, nf in devices(p):
+    for dev, kind, d, g, s, b, w, l, nf in devices(p, trim_swapped):
         if fingers:
             lines += [f"X{dev}_{k} {d} {g} {s} {b} {tech.devices[kind]} W={w / nf:g} L={l:g} nf=1" for k in range(nf)]
         else:
@@ -94,8 +153,8 @@ def params_dict(p: CompParams) -> dict:
 # the rows join each net's buses (via2); differential nets get mirrored trunks (p side left, n side
 # right), shared nets (clk, vdd, vss, tail) one trunk on each side. Pins are the met3 trunks.
 
-LEFT = ("tail", "vss", "vdd", "clk", "outp", "an", "xp", "inp")   # trunks left of the rows, inner to outer;
-                                                                   # the right side mirrors them (p <-> n)
+LEFT = ("tail", "vss", "vdd", "clk", "outp", "an", "xp", "inp",     # trunks left of the rows, inner to outer;
+        *(f"trp{k}" for k in range(TRIM_BITS)))                     # the right side mirrors them (p <-> n)
 
 
 @dataclass(frozen=True)
@@ -128,9 +187,7 @@ def _join(*parts: Island) -> Island:
 
 
 def _mirror(i: Island) -> Island:
-    swap = {"xp": "xn", "xn": "xp", "an": "ap", "ap": "an", "outp": "outn", "outn": "outp", "inp": "inn",
-            "inn": "inp"}
-    return Island(tuple(swap.get(n, n) for n in reversed(i.strips)), tuple(swap.get(n, n) for n in reversed(i.gates)))
+    return Island(tuple(SWAP.get(n, n) for n in reversed(i.strips)), tuple(SWAP.get(n, n) for n in reversed(i.gates)))
 
 
 def pair_pattern(nf_in: int) -> tuple[str, ...]:
@@ -154,8 +211,14 @@ def pair_pattern(nf_in: int) -> tuple[str, ...]:
     return tuple(best[2])
 
 
-def rows(p: CompParams) -> tuple[Row, Row, Row]:
-    """PMOS, NMOS and input-pair rows; each mirror-symmetric (p side left)."""
+def trim_island(p: CompParams) -> Island:
+    """The xp trim bank: every strip on xp (one shared diffusion), gates LSB first, 2^k fingers of bit k."""
+    gates = tuple(f"trp{k}" for k in range(p.trim_bits) for _ in range(2 ** k))
+    return Island(("xp",) * (len(gates) + 1), gates)
+
+
+def rows(p: CompParams) -> tuple[Row, Row, Row, Row]:
+    """PMOS, NMOS, input-pair and trim rows; each mirror-symmetric (p side left)."""
     if p.nf_in % 4 or p.nf_tail % 2 or p.nf_ln % 2 or p.nf_lp % 2 or p.nf_bp % 2 or not p.nf_rst % 2 \
             or not p.nf_bn % 2:
         raise ValueError("nf_in must be a multiple of 4, nf_tail/nf_ln/nf_lp/nf_bp even, nf_rst/nf_bn odd "
@@ -169,7 +232,9 @@ def rows(p: CompParams) -> tuple[Row, Row, Row]:
     nrow = Row("nfet", p.w_n, p.l, (latch, centre, _mirror(latch)))
     pair = _join(*[_fingers("tail", "inp" if x == "xp" else "inn", x, 2) for x in pair_pattern(p.nf_in)])
     irow = Row("nfet", p.w_in, p.l_in, (pair,))
-    return prow, nrow, irow
+    trim = trim_island(p)
+    trow = Row("nfet", p.w_trim, p.l_trim, (trim, _mirror(trim)))
+    return prow, nrow, irow, trow
 
 
 class _Canvas:
@@ -329,7 +394,7 @@ def _draw_row(cv: _Canvas, R: _R, row: Row, xc: int, y: int) -> _RowGeom:
     return _RowGeom(conns, tx0, tx1, t_lo - R.imp, ptop)
 
 
-SWAP = {"xp": "xn", "an": "ap", "outp": "outn", "inp": "inn"}
+SWAP = {"xp": "xn", "an": "ap", "outp": "outn", "inp": "inn", **{f"trp{k}": f"trn{k}" for k in range(TRIM_BITS)}}
 SWAP.update({v: k for k, v in list(SWAP.items())})
 SHARED_ORDER = ("vdd", "vss", "clk", "tail")
 MARGIN_NM = 300
@@ -368,7 +433,7 @@ def _tracks(R: _R, T: _Trunks, conns: list[_Conn], up: bool, ch: int) -> list[li
 
     out = [[full(n)] for n in SHARED_ORDER if n in nets]
     pairs, split = [], []
-    for pn in ("outp", "an", "xp", "inp"):
+    for pn in ("outp", "an", "xp", "inp", *(f"trp{k}" for k in range(TRIM_BITS))):
         nn = SWAP[pn]
         if pn not in nets and nn not in nets:
             continue
@@ -403,7 +468,7 @@ def comparator(tech: Technology, p: CompParams = CompParams(), name: str = "comp
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(name)
-    order = rows(p)[::-1]          # input pair, NMOS, PMOS: bottom-up
+    order = rows(p)[::-1]          # trim, input pair, NMOS, PMOS: bottom-up
     cells, geoms = [], []
     for k, row in enumerate(order):
         tmp = layout.create_cell(f"_row{k}")
@@ -524,8 +589,9 @@ def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workd
     procs = sorted({c.process for c in corners})
     temps = {pr: sorted(c.temp_c for c in corners if c.process == pr) for pr in procs}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        noise = {c.name: ex.submit(B.noise, tech, s, dut, c, workdir) for c in corners}
         mc = {c.name: ex.submit(B.offset_mc, tech, s, dut_path, c, workdir) for c in corners}
+        sweep = {c.name: ex.submit(B.trim_sweep, tech, s, dut_path, c, workdir) for c in corners}
+        noise = {c.name: ex.submit(B.noise, tech, s, dut, c, workdir) for c in corners}
         tran = {pr: ex.submit(B.transient, tech, s, dut_path, pr, temps[pr], workdir) for pr in procs}
         cin = {pr: ex.submit(B.input_cap, tech, s, dut_path, pr, temps[pr], workdir) for pr in procs}
         out = {}
@@ -534,6 +600,7 @@ def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workd
             out[c.name] = {"corner": c.name, "process": c.process, "temp_c": c.temp_c,
                            "decision": {f"{cm:g}": d for cm, d in t["by_cm"].items()},
                            "c_in": cin[c.process].result()[c.temp_c], "offset_mc": mc[c.name].result(),
+                           "trim": sweep[c.name].result(),
                            "noise": noise[c.name].result()}
     return {"corners": out, "dut": dut_path, "bench_setup": s.__dict__}
 
@@ -546,6 +613,11 @@ def summary(s, bench: dict) -> dict:
         d = c["decision"][vcm]
         out[name] = {
             "offset_mean_mv": c["offset_mc"]["mean_v"] * 1e3, "offset_sigma_mv": c["offset_mc"]["sigma_v"] * 1e3,
+            "offset_raw_mean_mv": c["offset_mc"]["raw_mean_v"] * 1e3,
+            "offset_raw_sigma_mv": c["offset_mc"]["raw_sigma_v"] * 1e3,
+            "trim_step_mv": c["trim"]["step_v"] * 1e3, "trim_range_sigma": trim_range_sigma(c),
+            "trim_code_nominal": int(round(c["trim"]["offset0_v"] / c["trim"]["step_v"])),
+            "trim_codes": c["offset_mc"]["codes"],
             "offset_systematic_mv": c["noise"]["offset_noiseless_v"] * 1e3,
             "noise_mv": c["noise"]["sigma_v"] * 1e3, "noise_se_mv": c["noise"]["sigma_se_v"] * 1e3,
             "noise_lsb": c["noise"]["sigma_v"] / s.lsb,
@@ -559,6 +631,15 @@ def summary(s, bench: dict) -> dict:
             "c_in_reset_ff": c["c_in"]["reset"]["c_in_f"] * 1e15, "c_in_eval_ff": c["c_in"]["eval"]["c_in_f"] * 1e15,
         }
     return out
+
+
+def trim_range_sigma(c: dict) -> float:
+    """Trim range at one corner in raw offset sigmas: the smaller of the two shifts the end codes make on
+    nominal devices (trim_sweep), each taken with the sign the trim's polarity promises (the most negative
+    code raises the offset, the most positive lowers it), over that corner's raw Monte Carlo sigma. A
+    wrong-polarity trim comes out negative."""
+    t = c["trim"]
+    return min(t["range_hi_v"], -t["range_lo_v"]) / c["offset_mc"]["raw_sigma_v"]
 
 
 def _worst(values: list[float], key=abs) -> float:
@@ -579,7 +660,10 @@ def evaluate(cfg, conf: dict, s, bench: dict) -> list[dict]:
     ok_cms = [cm for cm in s.cms if all(t_dec(c, f"{cm:g}") <= s.t_budget_s for c in cs)]
     low = min((cm for cm in ok_cms if all(x in ok_cms for x in s.cms if cm <= x <= max(s.cms))), default=float("inf"))
     lines = [
+        # on the trimmed residual (offset at the code the foreground calibration picks, bench_comparator.offset_mc);
+        # the raw (untrimmed) sigma is in the summary and in offset_mc.raw_sigma_v
         cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["sigma_v"] for c in cs) * 1e3),
+        spec["trim_range_sigma"].evaluate(min(trim_range_sigma(c) for c in cs)),
         cfg.spec["comp_noise_rms"].evaluate(max(c["noise"]["sigma_v"] for c in cs) / s.lsb),
         spec["t_decision_ns"].evaluate(max(t_dec(c, f"{cm:g}") for c in cs for cm in cm_dec) * 1e9),
         spec["cm_low_v"].evaluate(low),

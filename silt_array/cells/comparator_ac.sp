@@ -8,6 +8,7 @@ VSS vss 0 0
 VCLK clk 0 @VCLK@
 VP inp 0 dc @VCMP@ ac 1
 VN inn 0 dc @VCMN@ ac 0
+@TRIM@
 X1 @PINS@ @CELL@
 .control
 foreach tc @TEMPS@

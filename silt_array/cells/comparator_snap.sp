@@ -11,6 +11,7 @@ VCLK clk 0 PULSE(0 @VDD@ @T0@ @TEDGE@ @TEDGE@ @TEVAL@ @TPER@)
 VCM cm 0 @VCM@
 VD inp cm 0
 EN inn cm inp cm -1
+@TRIM@
 X1 @PINS@ @CELL@
 .control
 tran @TSTEP@ @TSTOP@ 0 @TMAX@

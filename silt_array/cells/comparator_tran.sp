@@ -14,6 +14,7 @@ RBP bp inp 1e9
 RBN bn inn 1e9
 CDP inp 0 @CDAC@
 CDN inn 0 @CDAC@
+@TRIM@
 X1 @PINS@ @CELL@
 .control
 foreach tc @TEMPS@

@@ -14,6 +14,7 @@ VDP ip cm PWL(@STAIRP@)
 VDN in cm PWL(@STAIRN@)
 VNP ip inp dc 0 trnoise(@NAIN@ @NT@ 0 0)
 VNN in inn dc 0 trnoise(@NAIN@ @NT@ 0 0)
+@TRIM@
 X1 @PINS@ @CELL@
 .control
 tran @TSTEP@ @TSTOP@ 0 @NT@
