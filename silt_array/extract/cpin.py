@@ -13,6 +13,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
+from ..cells.comparator import trim_tie
 from ..sim import ngspice
 from ..tech import Corner, Technology
 
@@ -27,7 +28,7 @@ def deck(tech: Technology, cfg, corner: Corner, dac_text: str, dac_name: str, da
     static.update({f"{s}CM{k}": cfg.vdd for s in "PN" for k in range(y - 1)})
     lines = [ngspice.header(tech, corner.process, corner.temp_c), dac_text, comp_text, sw_text,
              f"XDAC {' '.join(dac_pins)} {dac_name}",
-             f"XCMP P N 0 outp outn VDD 0 {comp_cell}",
+             f"XCMP P N 0 outp outn VDD 0 {trim_tie('0', 'VDD')} {comp_cell}",
              f"XSWP vinp P 0 VDD 0 {sw_cell}", f"XSWN vinn N 0 VDD 0 {sw_cell}",
              f"VINP vinp 0 {cfg.vref_msb / 2}", f"VINN vinn 0 {cfg.vref_msb / 2}",
              f"VMP P 0 DC {cfg.vref_msb / 2} AC 1", f"VMN N 0 DC {cfg.vref_msb / 2} AC 0"]

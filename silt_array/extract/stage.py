@@ -90,9 +90,12 @@ def _comparator_numbers(cfg) -> dict:
     lines = {s["name"]: s for s in j.get("spec", [])}
     lsb = 2 * cfg.vref_msb / 2 ** cfg.n
     if "comp_offset_sigma" in lines and "comp_noise_rms" in lines:
+        # comp_offset_sigma is the trimmed residual (the comparator's foreground calibration; the decks tie the
+        # trim pins to comparator.SYSTEM_TRIM_CODE), the offset the calibrated converter sees
         off = max(s["value"] for s in j["spec"] if s["name"] == "comp_offset_sigma")
         nz = max(s["value"] for s in j["spec"] if s["name"] == "comp_noise_rms")
-        src = "cells/comparator.json (worst corner)"
+        trimmed = all("raw_sigma_v" in c.get("offset_mc", {}) for c in (j.get("corners") or {}).values())
+        src = (f"cells/comparator.json (worst corner; offset: {'trimmed residual' if trimmed else 'raw, untrimmed'})")
     else:
         off, nz = cfg.spec["comp_offset_sigma"].limit, cfg.spec["comp_noise_rms"].limit
         src = "spec limits (comparator not characterised yet)"

@@ -29,6 +29,7 @@ from pathlib import Path
 
 from scipy.optimize import minimize_scalar
 
+from ..cells.comparator import trim_tie
 from ..sar.clocking import Clocking
 from ..sim import ngspice
 from ..tech import Corner, Technology
@@ -135,7 +136,7 @@ def deck(tech: Technology, corner: Corner, kw: dict, x: int, y: int, n: int, vdd
          f"Vvcm vcm 0 {vcm:.7g}", f"Vcclk cclk 0 {_pwl(cclk)}",
          f"Vinp inp 0 {_pwl(vinp)}", f"Vinn inn 0 {_pwl(vinn)}", f"Vsamp samp 0 {_pwl(samp)}",
          f"XSWP inp P samp vdd 0 {kw['sw_cell']}", f"XSWN inn N samp vdd 0 {kw['sw_cell']}",
-         f"XCMP P N cclk outp outn vdd 0 {kw['comp_cell']}"]
+         f"XCMP P N cclk outp outn vdd 0 {trim_tie('0', 'vdd')} {kw['comp_cell']}"]
     d += [f"Vc_{p} c_{p} 0 {_pwl(wave[p])}" for p in ctl]
     nets.update({p: f"c_{p}" for p in ctl})
     missing = [p for p in pins if p not in nets]

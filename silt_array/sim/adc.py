@@ -17,6 +17,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..cells.bench_comparator import trnoise_amplitude
+from ..cells.comparator import trim_tie
 from ..sar.clocking import Clocking
 from ..sar.elaborate import Netlist
 from ..sar.spice import _driver_subckt, dnode, xspice
@@ -167,7 +168,7 @@ def deck(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator:
         else:
             d += ["VNP cp_i P 0", "VNN cn_i N 0"]
         # cp = P - offset: the comparator says P > N when V_P - V_N exceeds offset_v, the model's convention
-        d += [f"VOS cp cp_i {-offset_v:.7g}", f"XCMP cp cn_i cclk outp outn vdd_cmp 0 {comparator_cell}",
+        d += [f"VOS cp cp_i {-offset_v:.7g}", f"XCMP cp cn_i cclk outp outn vdd_cmp 0 {trim_tie('0', 'vdd_cmp')} {comparator_cell}",
               f"Acmp [outp] [{dnode('comp')}] sim_adcb"]
     d.append(f".model sim_adcb adc_bridge(in_low={lev.vdd / 2:g} in_high={lev.vdd / 2:g} rise_delay=1p fall_delay=1p)")
     d.append(f".model sim_dacb dac_bridge(out_low=0 out_high={lev.vdd:g} t_rise=100p t_fall=100p)")

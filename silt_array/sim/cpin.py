@@ -14,6 +14,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from ..cells.comparator import trim_tie
 from ..tech import Technology
 from . import ngspice
 from .adc import Levels
@@ -31,7 +32,7 @@ def deck(tech: Technology, process: str, temp_c: float, dac: Subckt, comparator:
          f"Vdd vdd 0 {lev.vdd:g}", f"Vvrefh vrefh 0 {lev.vref_msb:g}", f"Vvrefl vrefl 0 {lev.vref_lsb:.7g}",
          f"Vvcm vcm 0 {lev.vcm:.7g}", f"Vin vin 0 {lev.vin_cm:g}", "Vlow lo 0 0", "Vhigh hi 0 " + f"{lev.vdd:g}",
          f"XSWP vin P lo vdd 0 {switch_cell}", f"XSWN vin N lo vdd 0 {switch_cell}",
-         *([f"XCMP P N lo outp outn vdd 0 {comparator_cell}"] if comparator_cell else []),
+         *([f"XCMP P N lo outp outn vdd 0 {trim_tie('0', 'vdd')} {comparator_cell}"] if comparator_cell else []),
          f"Vpp P_s 0 dc {lev.vin_cm:g} ac 1", "Rpp P_s P 1m", f"Vpn N_s 0 dc {lev.vin_cm:g} ac 0", "Rpn N_s N 1m"]
     nets.update({p: ("hi" if p in ctl_high else "lo") for p in dac.pins if p not in nets})
     d += inline(dac, nets, "dac_")
