@@ -8,7 +8,7 @@ import pytest
 from scipy.stats import norm
 
 from silt_array.cells import bench_comparator as B
-from silt_array.cells.comparator import CompParams, comparator, netlist, pair_pattern, rows, SWAP
+from silt_array.cells.comparator import PINS, CompParams, comparator, netlist, pair_pattern, rows, SWAP, trim_bits
 from silt_array.config import load as load_config
 from silt_array.tech import Corner, load
 
@@ -49,7 +49,8 @@ def test_load_dut_names_nodes_and_roles(tech):
     width = {}
     for m in dut.mos:
         width[m.role] = width.get(m.role, 0.0) + m.w
-    assert width == pytest.approx({"pair": 2 * p.w_in * p.nf_in, "tail": p.w_n * p.nf_tail,
+    assert width == pytest.approx({"trim": 2 * p.w_trim * (2 ** p.trim_bits - 1),
+                                   "pair": 2 * p.w_in * p.nf_in, "tail": p.w_n * p.nf_tail,
                                    "latn": 2 * p.w_n * p.nf_ln, "latp": 2 * p.w_p * p.nf_lp,
                                    "reset": 4 * p.w_p * p.nf_rst, "buf": 2 * (p.w_n * p.nf_bn + p.w_p * p.nf_bp)})
     cls = B.device_classes(dut)
@@ -57,6 +58,18 @@ def test_load_dut_names_nodes_and_roles(tech):
     assert cls["pair"].w == pytest.approx(p.w_in * p.nf_in)
     noisy = B.with_gate_noise(dut, {"latn": 1e-16}, 40e-12, "comparator")
     assert noisy.count("trnoise(") == 2 * p.nf_ln
+
+
+def test_trim_code_bits_and_pins():
+    assert PINS[:7] == ["inp", "inn", "clk", "outp", "outn", "vdd", "vss"]    # trim pins appended at the end
+    assert PINS[7:] == [f"trp{k}" for k in range(5)] + [f"trn{k}" for k in range(5)]
+    assert trim_bits(0) == {pn: 0 for pn in PINS[7:]}
+    b = trim_bits(13)
+    assert [b[f"trn{k}"] for k in range(5)] == [1, 0, 1, 1, 0] and not any(b[f"trp{k}"] for k in range(5))
+    b = trim_bits(-31)
+    assert all(b[f"trp{k}"] for k in range(5)) and not any(b[f"trn{k}"] for k in range(5))
+    with pytest.raises(ValueError):
+        trim_bits(32)
 
 
 def test_probit_fit_recovers_sigma():
@@ -90,6 +103,48 @@ def test_layout_drc_lvs_clean_and_open_caught(tech, tmp_path):
 
 
 @pytest.mark.slow
+def test_trim_polarity_and_range_wrong_polarity_caught(tech, cfg, tmp_path):
+    """Schematic, nominal devices, tt 27 C: a positive code lowers the offset, monotone, by a step that meets
+    the residual (step / sqrt(12) well inside comp_offset_sigma) over a range of > +-4.6 mV (3 x the 1.54 mV
+    raw sigma); the same check on a netlist with each trim bank on the other node (planted wrong polarity)
+    fails."""
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_seed=cfg.mc_seed)
+
+    def sweep(tag, swapped):
+        path = tmp_path / f"{tag}.spice"
+        path.write_text(B.load_dut(tech, netlist(tech, CompParams(), fingers=True, trim_swapped=swapped),
+                                   "comparator").text)
+        return B.trim_sweep(tech, s, path, Corner("tt", 27.0), tmp_path / tag)
+
+    def ok(r):
+        return (r["monotone"] and 0 < r["step_v"] / np.sqrt(12) < 0.5 * cfg.spec["comp_offset_sigma"].limit * 1e-3
+                and min(r["range_hi_v"], -r["range_lo_v"]) > 3 * 1.54e-3)
+
+    good, bad = sweep("good", False), sweep("swapped", True)
+    assert ok(good), good
+    assert not ok(bad), bad
+    assert bad["step_v"] < 0
+
+
+@pytest.mark.slow
+def test_offset_mc_trim_residual(tech, cfg, tmp_path):
+    """Schematic offset MC with the foreground calibration (6 runs, tt 27 C): the trimmed residual of every
+    run is within one trim step of zero and its sigma far below the raw one; with the wrong-polarity trim
+    the same calibration leaves a residual no smaller than the raw offset."""
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=6, mc_seed=cfg.mc_seed)
+    res = {}
+    for tag, swapped in (("good", False), ("swapped", True)):
+        path = tmp_path / f"{tag}.spice"
+        path.write_text(B.load_dut(tech, netlist(tech, CompParams(), fingers=True, trim_swapped=swapped),
+                                   "comparator").text)
+        res[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)
+    g, b = res["good"], res["swapped"]
+    assert np.all(np.abs(g["offsets_v"]) <= np.array(g["step_v"])), g
+    assert g["sigma_v"] < 0.25 * g["raw_sigma_v"], g
+    assert np.all(np.abs(b["offsets_v"]) >= np.abs(b["raw_offsets_v"]) - 2 * s.vrange / 2 ** s.nbis), b
+
+
+@pytest.mark.slow
 def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
     """Schematic offset MC (16 runs, tt 27 C): the sized pair stays inside the brief's 2 mV, a pair of
     1/17 of the gate area does not."""
@@ -99,5 +154,5 @@ def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
         dut = B.load_dut(tech, netlist(tech, p, fingers=True), "comparator")
         path = tmp_path / f"{tag}.spice"
         path.write_text(dut.text)
-        sig[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)["sigma_v"]
+        sig[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)["raw_sigma_v"]
     assert sig["sized"] < 2e-3 < sig["small"], sig

@@ -96,6 +96,9 @@ def test_deck_connects_every_port(cfg, tech, schematic, tmp_path):
                      b.ctrl, t, sch, b.lev, vins, noise)
     xdac = next(l for l in quiet.splitlines() if l.startswith("XDAC"))
     assert len(xdac.split()) == len(schematic.pins) + 2
+    from silt_array.cells.comparator import PINS as CMP_PINS    # trim pins tied too (the calibrated code)
+    xcmp = next(l for l in quiet.splitlines() if l.startswith("XCMP")).split()
+    assert len(xcmp) == len(CMP_PINS) + 2 and xcmp[-1] == v.comparator.cell
     assert "trnoise" not in quiet and noisy.count("trnoise(") == 2
     assert quiet.count("meas tran code_") == 2 * cfg.n and quiet.count("meas tran vd_") == 2 * cfg.n
     assert 0 < R.comparator_hold(t) < (max(t.dff_cq) + min(t.dly)) * 1e-12
