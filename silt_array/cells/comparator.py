@@ -17,9 +17,13 @@ the comparator needs more input on that side: trp bits raise the offset (decisio
 trn bits lower it. A bit at VSS leaves only the fingers' junction and overlap capacitance, the same on both
 sides (the banks are mirror images), so code 0 (all bits low) is the untrimmed comparator with a slightly
 larger node capacitance. Gate-on-bit rather than gate-on-node: the channel engages only in the second half
-of the integration, so one minimum finger (0.42 x 0.35 um) moves the offset by about 0.3-0.5 mV instead of
-~0.8 mV (schematic, tt 27 C), which the 0.25 mV residual (step / sqrt(12) plus calibration error) needs;
-the bank on a node draws no static current and needs no switch in series with the node. The signed trim
+of the integration, so one minimum finger (0.42 x 0.35 um) moves the offset by 0.35 mV instead of 0.8 mV
+(schematic, tt 27 C): a step the 0.25 mV residual (step / sqrt(12) plus calibration error) leaves room
+for. On the extracted cell (more node capacitance) that finger gave only 0.14 mV (tt/-40 C) to 0.21 mV
+(tt/85 C) per code, 31 codes = 2.95 raw sigmas at tt/-40 C, short of the +-3 sigma range the review asks
+at every corner, so the unit finger is 0.84 x 0.35 um (about twice the step and range; the residual,
+~0.05 mV with the 0.42 um unit, stays well inside 0.25 mV). The bank on a node draws no static current
+and needs no switch in series with the node. The signed trim
 code c (-(2^B - 1) .. 2^B - 1) sets the trn bank to c when c > 0 and the trp bank to -c when c < 0
 (trim_bits(): the pin voltages of a code).
 """
@@ -86,7 +90,7 @@ class CompParams:
     nf_bp: int = 2         # inverter PMOS, per side
     nf_rst: int = 1        # each reset PMOS
     l: float = 0.35        # every device but the input pair and the trim
-    w_trim: float = 0.42   # trim unit finger (MOS capacitor) width
+    w_trim: float = 0.84   # trim unit finger (MOS capacitor) width
     l_trim: float = 0.35   # and length
 
     @property
