@@ -272,11 +272,12 @@ def _fmt(v: float) -> str:
 
 # ---------------------------------------------------------------- decision time, energy, kickback
 def transient(tech: Technology, s: BenchSetup, dut_path: Path, process: str, temps: list[float],
-              workdir: Path) -> dict[float, dict]:
-    """{temp: {"by_cm": {cm: metrics}, ...}} for one model section."""
+              workdir: Path, trim: str | None = None) -> dict[float, dict]:
+    """{temp: {"by_cm": {cm: metrics}, ...}} for one model section; trim pins at s.trim_code unless `trim`
+    gives their sources."""
     wd = Path(workdir) / f"tran_{process}"
     deck = _fill("comparator_tran.sp", LIB=tech.lib_line(process), DUT=dut_path, PINS=" ".join(PINS),
-                 TRIM=trim_sources(s.vdd, s.trim_code),
+                 TRIM=trim if trim is not None else trim_sources(s.vdd, s.trim_code),
                  CELL=_cell_of(dut_path), VCM=s.vcm, CDAC=s.c_dac_f, VIN=s.lsb / 2,
                  TEMPS=" ".join(map(_fmt, temps)), CMS=" ".join(map(_fmt, s.cms)),
                  TSTEP=10e-12, TSTOP=s.t0_s + s.t_slot_s, TMAX=20e-12, **_clock(s, s.t_eval_s, 2 * s.t_slot_s))
@@ -498,6 +499,15 @@ def trim_sweep(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, 
     return {"codes": c.astype(int).tolist(), "offsets_v": o.tolist(), "step_v": float(-slope),
             "offset0_v": got[0], "range_lo_v": float(o[-1] - got[0]), "range_hi_v": float(o[0] - got[0]),
             "monotone": bool(np.all(np.diff(o) < 0)), "nonlinearity_v": float(np.max(np.abs(o - (icpt + slope * c))))}
+
+
+def decision_trim_loaded(tech: Technology, s: BenchSetup, dut_path: Path, process: str, temps: list[float],
+                         workdir: Path) -> dict[float, dict]:
+    """transient() with every trim bit high on both sides: each node carries its whole bank, more than any
+    code puts on either node (a code loads one node with at most 2^B - 1 units), with the offset symmetric;
+    an upper bound on what the calibrated trim does to decision time and energy."""
+    return transient(tech, s, dut_path, process, temps, Path(workdir) / "trim_loaded",
+                     trim="\n".join(f"V{pn.upper()} {pn} 0 {s.vdd:g}" for pn in TRIM))
 
 
 # ---------------------------------------------------------------- transient noise

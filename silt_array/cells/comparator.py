@@ -30,7 +30,7 @@ code c (-(2^B - 1) .. 2^B - 1) sets the trn bank to c when c > 0 and the trp ban
 from __future__ import annotations
 
 import itertools
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -571,7 +571,8 @@ def characterise(tech: Technology, cfg, outdir: Path, mc_runs: int | None = None
     work = Path(outdir).resolve() / cell.name
     pex = extract(tech, v["views"]["gds"], cell.name, work, parasitics=True)
     bench = run_benches(tech, s, pex.read_text(), cell.name, list(cfg.corners), work / "bench",
-                        int((conf.get("bench") or {}).get("jobs", 3)))
+                        int((conf.get("bench") or {}).get("jobs", 3)),
+                        [float(x) for x in (conf.get("bench") or {}).get("cm_decision", s.cms)])
     res.update(bench)
     res["extracted_spice"] = pex
     res["summary"] = summary(s, bench)
@@ -580,8 +581,11 @@ def characterise(tech: Technology, cfg, outdir: Path, mc_runs: int | None = None
     return res
 
 
-def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workdir: Path, jobs: int = 3) -> dict:
-    """Every bench at every corner on one netlist: {"corners": {name: {...}}, "dut": path}."""
+def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workdir: Path, jobs: int = 3,
+                cms_end: list[float] | None = None) -> dict:
+    """Every bench at every corner on one netlist: {"corners": {name: {...}}, "dut": path}. The decision time
+    with the trim banks fully loaded (decision_trim_loaded) is taken over `cms_end` (default: every bench
+    common mode)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from . import bench_comparator as B
@@ -596,6 +600,8 @@ def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workd
         mc = {c.name: ex.submit(B.offset_mc, tech, s, dut_path, c, workdir) for c in corners}
         sweep = {c.name: ex.submit(B.trim_sweep, tech, s, dut_path, c, workdir) for c in corners}
         noise = {c.name: ex.submit(B.noise, tech, s, dut, c, workdir) for c in corners}
+        loaded = {pr: ex.submit(B.decision_trim_loaded, tech, replace(s, cms=tuple(cms_end or s.cms)), dut_path, pr,
+                                temps[pr], workdir) for pr in procs}
         tran = {pr: ex.submit(B.transient, tech, s, dut_path, pr, temps[pr], workdir) for pr in procs}
         cin = {pr: ex.submit(B.input_cap, tech, s, dut_path, pr, temps[pr], workdir) for pr in procs}
         out = {}
@@ -605,6 +611,8 @@ def run_benches(tech: Technology, s, spice: str, cell: str, corners: list, workd
                            "decision": {f"{cm:g}": d for cm, d in t["by_cm"].items()},
                            "c_in": cin[c.process].result()[c.temp_c], "offset_mc": mc[c.name].result(),
                            "trim": sweep[c.name].result(),
+                           "decision_trim_loaded": {f"{cm:g}": d for cm, d in
+                                                    loaded[c.process].result()[c.temp_c]["by_cm"].items()},
                            "noise": noise[c.name].result()}
     return {"corners": out, "dut": dut_path, "bench_setup": s.__dict__}
 
@@ -621,6 +629,8 @@ def summary(s, bench: dict) -> dict:
             "offset_raw_sigma_mv": c["offset_mc"]["raw_sigma_v"] * 1e3,
             "trim_step_mv": c["trim"]["step_v"] * 1e3, "trim_range_sigma": trim_range_sigma(c),
             "trim_code_nominal": int(round(c["trim"]["offset0_v"] / c["trim"]["step_v"])),
+            "t_dec_trim_loaded_ns_by_cm": {cm: (x["t_dec_s"] * 1e9 if x["correct"] else None)
+                                           for cm, x in c["decision_trim_loaded"].items()},
             "trim_codes": c["offset_mc"]["codes"],
             "offset_systematic_mv": c["noise"]["offset_noiseless_v"] * 1e3,
             "noise_mv": c["noise"]["sigma_v"] * 1e3, "noise_se_mv": c["noise"]["sigma_se_v"] * 1e3,
