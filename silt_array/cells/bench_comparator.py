@@ -245,6 +245,8 @@ class BenchSetup:
                                  # nominal devices' offset is below half a step, calibration picks 0
     trim_probe: int = 16         # offset MC: code of the slope probe (sign of the raw offset)
     trim_walk: int = 6           # offset MC: most codes walked past the slope's prediction
+    cm_check: tuple[float, ...] = ()   # offset MC: input common modes at which each sample's raw offset and
+                                       # its offset at the code calibrated at vcm are measured again
 
 
 def trim_sources(vdd: float, code: int = 0) -> str:
@@ -434,7 +436,20 @@ while go gt 0
     end
   end
 end
-echo MC {run} {seed} $&os0 $&os1 $&slope $&cbest $&obest $&nwalk"""
+echo MC {run} {seed} $&os0 $&os1 $&slope $&cbest $&obest $&nwalk{''.join(_cm_check(s, run, v) for v in s.cm_check)}"""
+
+
+def _cm_check(s: BenchSetup, run: int, vcm: float) -> str:
+    """Control text: at input common mode `vcm`, the raw offset (code 0) and the offset at the calibrated code."""
+    return f"""
+alter vcm dc = {vcm:g}
+let code = 0
+{_set_code(s, "code")}
+{_bisect(s, "rk")}
+{_set_code(s, "cbest")}
+{_bisect(s, "tk")}
+echo CMCHK {run} {vcm:g} $&rk $&tk
+alter vcm dc = {s.vcm:g}"""
 
 
 def offset_mc(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, workdir: Path) -> dict:
@@ -450,6 +465,8 @@ def offset_mc(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, w
     codes); (5) the walked code with the smallest |offset| is taken and its measured offset is the
     residual. On a monotone trim (5) is the code minimising |offset|; a wrong-polarity trim walks away from
     zero and its residual grows, which the spec line comp_offset_sigma then catches.
+    With s.cm_check, each sample's raw offset and its offset at the code calibrated at vcm are measured again
+    at those input common modes (the trim's shift per code grows with the common mode).
     Limits: the bisection resolution is 2 vrange / 2^nbis (20 uV); the calibration is noiseless (a hardware
     calibration deciding by the comparator's own noisy decisions adds about the noise sigma / sqrt(number of
     decisions averaged) and, deciding only on the sign, leaves the one-sided residual [0, step))."""
@@ -473,7 +490,22 @@ def offset_mc(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, w
             "codes_at_limit": int(np.sum(np.abs(code) == cmax)),
             "range_v": float(np.median(step) * cmax), "range_sigmas": float(np.median(step) * cmax / raw.std(ddof=1)),
             "runs": int(len(a)), "seed": s.mc_seed, "clipped": int(np.sum(np.abs(raw) > edge)),
-            "clipped_trimmed": int(np.sum(np.abs(trimmed) > edge))}
+            "clipped_trimmed": int(np.sum(np.abs(trimmed) > edge)), "cm_check": _cm_check_result(out, s)}
+
+
+def _cm_check_result(out: str, s: BenchSetup) -> dict:
+    """{vcm: raw and trimmed (code calibrated at s.vcm) offsets and sigmas} from the CMCHK lines."""
+    res: dict = {}
+    for m in re.finditer(r"^CMCHK\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M):
+        d = res.setdefault(m.group(2), {"raw_offsets_v": [], "trimmed_offsets_v": []})
+        d["raw_offsets_v"].append(float(m.group(3)))
+        d["trimmed_offsets_v"].append(float(m.group(4)))
+    for d in res.values():
+        for k in ("raw", "trimmed"):
+            d[f"{k}_sigma_v"] = float(np.std(d[f"{k}_offsets_v"], ddof=1)) if len(d[f"{k}_offsets_v"]) > 1 else None
+    if s.cm_check and len(res) != len(s.cm_check):
+        raise ngspice.NgspiceError(f"offset MC: common-mode check reported {sorted(res)} of {s.cm_check}")
+    return res
 
 
 def trim_sweep(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, workdir: Path,

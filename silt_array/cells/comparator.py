@@ -629,6 +629,9 @@ def summary(s, bench: dict) -> dict:
             "offset_raw_sigma_mv": c["offset_mc"]["raw_sigma_v"] * 1e3,
             "trim_step_mv": c["trim"]["step_v"] * 1e3, "trim_range_sigma": trim_range_sigma(c),
             "trim_code_nominal": int(round(c["trim"]["offset0_v"] / c["trim"]["step_v"])),
+            # the code calibrated at the bench's vcm, used at other input common modes (bench.cm_check)
+            "offset_cm_check_sigma_mv": {v: {"raw": d["raw_sigma_v"] * 1e3, "trimmed": d["trimmed_sigma_v"] * 1e3}
+                                         for v, d in c["offset_mc"].get("cm_check", {}).items()},
             "t_dec_trim_loaded_ns_by_cm": {cm: (x["t_dec_s"] * 1e9 if x["correct"] else None)
                                            for cm, x in c["decision_trim_loaded"].items()},
             "trim_codes": c["offset_mc"]["codes"],
