@@ -23,7 +23,12 @@ for. On the extracted cell (more node capacitance) that finger gave only 0.14 mV
 (tt/85 C) per code, 31 codes = 2.95 raw sigmas at tt/-40 C, short of the +-3 sigma range the review asks
 at every corner, so the unit finger is 0.84 x 0.35 um (about twice the step and range; the residual,
 ~0.05 mV with the 0.42 um unit, stays well inside 0.25 mV). The bank on a node draws no static current
-and needs no switch in series with the node. The signed trim
+and needs no switch in series with the node.
+Cost: the banks' off-state capacitance (junctions of the shared strips, gate overlaps, the bank's bus)
+loads xp / xn at every code. Extracted, code 0, at V_CM 0.6 V against the pre-trim cell (f2f16c1):
+decision 10.4 -> 16.6 ns (ss/-40 C), energy 369 -> 575 fJ (ss/-40 C), 637 -> 831 fJ (ff/85 C). Open: a
+longer, narrower unit (same gate area, half the strip width and overlap, e.g. 0.42 x 0.7 um) should keep the
+step and range at about half that load; not yet characterised. The signed trim
 code c (-(2^B - 1) .. 2^B - 1) sets the trn bank to c when c > 0 and the trp bank to -c when c < 0
 (trim_bits(): the pin voltages of a code).
 """
