@@ -684,7 +684,10 @@ def evaluate(cfg, conf: dict, s, bench: dict) -> list[dict]:
     lines = [
         # on the trimmed residual (offset at the code the foreground calibration picks, bench_comparator.offset_mc);
         # the raw (untrimmed) sigma is in the summary and in offset_mc.raw_sigma_v
-        cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["sigma_v"] for c in cs) * 1e3),
+        {**cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["sigma_v"] for c in cs) * 1e3),
+         "source": f"cells/comparator.json: Monte Carlo offset after foreground trim calibration at V_CM {vcm} V "
+                   f"(residual at the calibrated code; raw sigma up to "
+                   f"{max(c['offset_mc']['raw_sigma_v'] for c in cs) * 1e3:.2f} mV)"},
         spec["trim_range_sigma"].evaluate(min(trim_range_sigma(c) for c in cs)),
         cfg.spec["comp_noise_rms"].evaluate(max(c["noise"]["sigma_v"] for c in cs) / s.lsb),
         spec["t_decision_ns"].evaluate(max(t_dec(c, f"{cm:g}") for c in cs for cm in cm_dec) * 1e9),

@@ -10,8 +10,8 @@
 | dnl | **FAIL** | 8 | -2.619 LSB at tt_27C carries |
 | inl | **FAIL** | 7 | -0.5702 LSB at ff_85C |
 | enob | **FAIL** | 7 | -0.1892 bit at mc |
-| comp_noise_rms | PASS | 1 | +0.1397 LSB at - |
-| comp_offset_sigma | **FAIL** | 1 | -1.293 mV at - |
+| comp_noise_rms | PASS | 1 | +0.1392 LSB at - |
+| comp_offset_sigma | PASS | 1 | +0.1425 mV at - |
 | dac_area | **FAIL** | 1 | -0.01463 mm2 at - |
 
 Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract.json, sim.json; inl: extract.json, sim.json; enob: extract.json, sim.json; comp_noise_rms: cells/comparator.json; comp_offset_sigma: cells/comparator.json; dac_area: tile.json
@@ -48,8 +48,8 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 | enob | ss_m40C | 9.219 bit | ≥ 9 | +0.2194 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_85C | 8.97 bit | ≥ 9 | -0.02967 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_m40C | 9.38 bit | ≥ 9 | +0.3804 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| comp_noise_rms | - | 0.06026 LSB | ≤ 0.2 | +0.1397 | PASS | cells/comparator.json |
-| comp_offset_sigma | - | 1.543 mV | ≤ 0.25 | -1.293 | **FAIL** | cells/comparator.json |
+| comp_noise_rms | - | 0.06083 LSB | ≤ 0.2 | +0.1392 | PASS | cells/comparator.json |
+| comp_offset_sigma | - | 0.1075 mV | ≤ 0.25 | +0.1425 | PASS | cells/comparator.json |
 | dac_area | layout | 0.04463 mm2 | ≤ 0.03 | -0.01463 | **FAIL** | tile.json area (bounding box) |
 
 ## Linearity
