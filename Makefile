@@ -26,7 +26,7 @@ mc: $(STAMP)
 	silt-array extract $(CONFIG) --mc-runs $(RUNS)
 
 # every stage but the full transistor-level sim (~5 h): its reduced carry-code set (~20 min) instead;
-# what docs/datasheets/sar10.md is generated from (about 1.5 h on 2 cores)
+# what docs/datasheets/sar10.md is generated from (about 2.5 h here: the comparator's trimmed offset MC ~75 min)
 signoff-reduced: $(STAMP)
 	for s in analyze cells sar tile verify extract; do silt-array $$s $(CONFIG) || true; done
 	silt-array sim $(CONFIG) --only carries || true

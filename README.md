@@ -11,7 +11,8 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
 
 `make` takes about 5.5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
 (97 codes at six corners plus noise, ideal-comparator and Monte Carlo runs); a run that is stopped resumes
-from its finished chunks. `make test` takes about 20 min.
+from its finished chunks. The comparator's cells stage alone takes about 75 min here (offset Monte Carlo with
+the trim calibration of every sample at six corners). `make test` takes about 20 min.
 
 Other targets: `make mc RUNS=N` (longer Monte Carlo: analysis and extracted weights), `make clean`.
 Everything generated goes to `build/<config>/` (git-ignored). Tools used where they lie: ngspice,
