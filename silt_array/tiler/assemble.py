@@ -13,6 +13,7 @@ Port order of <name>_dac is the contract with the Verilog-A view (silt_array/vie
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import klayout.db as kdb
 
@@ -74,17 +75,28 @@ class Dac:
         return self.layout.cell(self.name)
 
 
-def _leaves(tech: Technology, cfg: Config, csu: dict) -> tuple[dict[str, Cell], list[Cell]]:
-    """Units at the configured / solved sizes; switches at the sizes the cells stage signs off
-    (`cells: <switch>: params:` of the configuration). Also the coarse unit of each group (MSB first)."""
+class Leaves(NamedTuple):
+    fine_unit: Cell
+    fine_dummy: Cell
+    coarse_dummy: Cell
+    bp_switch: Cell
+    cs_switch: Cell
+    coarse_units: tuple[Cell, ...]      # one per coarse group, MSB first
+
+    def by_name(self) -> dict[str, Cell]:
+        return {c.name: c for c in (*self[:5], *self.coarse_units)}
+
+
+def _leaves(tech: Technology, cfg: Config, csu: dict) -> Leaves:
+    """Units at the configured / solved sizes (the coarse unit of each group in one outline); switches at the
+    sizes the cells stage signs off (`cells: <switch>: params:` of the configuration)."""
     w, l = cfg.cu_mcs.w_um, cfg.cu_mcs.l_um
     bp = bp_switch.BpParams(**cell_config(cfg, "bp_switch").get("params", {}))
     cs = cs_switch.CsParams(**cell_config(cfg, "cs_switch").get("params", {}))
     frame = csu["frame_l_um"]
-    cus = [mim_unit(tech, csu["w_um"], v, frame_l_um=frame) for v in csu["l_um"]]
-    cells = [mim_unit(tech, w, l), dummy_unit(tech, w, l), dummy_unit(tech, csu["w_um"], frame),
-             bp_switch.generate(tech, bp), cs_switch.generate(tech, cs), *cus]
-    return {c.name: c for c in cells}, cus
+    return Leaves(mim_unit(tech, w, l), dummy_unit(tech, w, l), dummy_unit(tech, csu["w_um"], frame),
+                  bp_switch.generate(tech, bp), cs_switch.generate(tech, cs),
+                  tuple(mim_unit(tech, csu["w_um"], v, frame_l_um=frame) for v in csu["l_um"]))
 
 
 def _netlist(parts: list[str]) -> str:
@@ -106,14 +118,15 @@ def build(cfg: Config, tech: Technology, cs_w_um: float | None = None,
     ly = kdb.Layout()
     ly.dbu = 0.001
     csu = cs_unit_size(cfg, tech, cs_w_um, cs_l_um)
-    leaves, cus = _leaves(tech, cfg, csu)
-    fu, fd, cd, bp, cs = list(leaves.values())[:5]
+    lv = _leaves(tech, cfg, csu)
+    fu, fd, cd, bp, cs, cus = lv
+    leaves = lv.by_name()
     gf, gc = cfg.y - 1, cfg.x - 1
     plans = {"mcs": common_centroid(*grid_shape(2 ** gf), binary_counts(gf), dummy_lsb=True),
              "cs": common_centroid(1, 2 ** gc - 1, binary_counts(gc), dummy_lsb=False)}
     n = cfg.name
     fa = fine_array(tech, rules, ly, f"{n}_mcs_array", fu, fd, plans["mcs"])
-    ca = cs_array(tech, rules, ly, f"{n}_cs_array", cus, cd, plans["cs"])
+    ca = cs_array(tech, rules, ly, f"{n}_cs_array", list(cus), cd, plans["cs"])
     mb = mcs_block(tech, rules, ly, f"{n}_mcs", fa, bp)
     cb = cs_block(tech, rules, ly, f"{n}_cs", ca, cs)
     dac = Dac(ly, f"{n}_dac", dac_ports(cfg.x, cfg.y), {}, plans, {"mcs": fa, "cs": ca}, {"mcs": mb, "cs": cb}, csu)
