@@ -34,10 +34,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--gds", default=None, help="check this (externally edited) GDS instead of the generated one")
     ap.add_argument("--plant", action="append", default=[], help="plant a fault, e.g. cu-cs-scale=1.03")
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulator processes")
+    ap.add_argument("--profile", default=None, help="merge the config's profiles.<NAME> (e.g. short: CI's sign-off)")
     ap.add_argument("--only", action="append", default=[], metavar="CELL", help="cells stage: run only this cell (repeatable)")
     args = ap.parse_args(argv)
     try:
-        cfg = load(args.config)
+        cfg = load(args.config, args.profile)
     except ConfigError as e:
         print(f"silt-array: configuration error: {e}", file=sys.stderr)
         return 2

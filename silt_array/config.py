@@ -95,6 +95,25 @@ def _positive(where: str, **vals):
             raise ConfigError(f"{where}: '{k}' must be positive, got {v}")
 
 
+def _corners(cor, where: str) -> tuple[Corner, ...]:
+    """processes x temps_c, or explicit (process, temperature) `pairs` (a profile's typical + extremes)."""
+    if isinstance(cor, dict) and cor.get("pairs"):
+        try:
+            pairs = [(str(p), float(t)) for p, t in cor["pairs"]]
+        except (TypeError, ValueError):
+            raise ConfigError(f"{where}: corners.pairs must be [process, temperature] pairs") from None
+    else:
+        procs = cor.get("processes") if isinstance(cor, dict) else None
+        temps = cor.get("temps_c") if isinstance(cor, dict) else None
+        if not procs or not temps:
+            raise ConfigError(f"{where}: corners needs non-empty 'processes' and 'temps_c' (or 'pairs')")
+        pairs = [(p, float(t)) for p in procs for t in temps]
+    bad = sorted({p for p, _ in pairs if p not in CORNERS})
+    if bad:
+        raise ConfigError(f"{where}: unknown corner(s) {bad} (known: {', '.join(CORNERS)})")
+    return tuple(Corner(p, t) for p, t in pairs)
+
+
 def parse(raw: dict, path: Path | None = None) -> Config:
     where = str(path or "config")
     if not isinstance(raw, dict):
@@ -128,15 +147,7 @@ def parse(raw: dict, path: Path | None = None) -> Config:
         raise ConfigError(f"{where}: timing.t_sample_s={tsamp} is not shorter than the conversion period")
     if vref > vdd + 1e-12:
         raise ConfigError(f"{where}: vref_msb={vref} exceeds vdd={vdd}")
-    cor = raw.get("corners")
-    procs = cor.get("processes") if isinstance(cor, dict) else None
-    temps = cor.get("temps_c") if isinstance(cor, dict) else None
-    if not procs or not temps:
-        raise ConfigError(f"{where}: corners needs non-empty 'processes' and 'temps_c'")
-    bad = [p for p in procs if p not in CORNERS]
-    if bad:
-        raise ConfigError(f"{where}: unknown corner(s) {bad} (known: {', '.join(CORNERS)})")
-    corners = tuple(Corner(p, float(t)) for p in procs for t in temps)
+    corners = _corners(raw.get("corners"), where)
     mc = raw.get("mc")
     spec = {}
     rawspec = raw.get("spec")
@@ -156,7 +167,31 @@ def parse(raw: dict, path: Path | None = None) -> Config:
                   mc_runs_ci=_get(mc, "runs_ci", int, f"{where}: mc"), spec=spec, path=path)
 
 
-def load(path: str | Path) -> Config:
+def _merge(base: dict, over: dict) -> dict:
+    """`over` on top of `base`: mappings merge key by key, anything else replaces."""
+    out = dict(base)
+    for k, v in over.items():
+        out[k] = _merge(base[k], v) if isinstance(v, dict) and isinstance(base.get(k), dict) else v
+    return out
+
+
+def apply_profile(raw: dict, path: Path, profile: str) -> tuple[dict, Path]:
+    """The configuration under `profiles: <profile>:` merged onto the rest, named <name>-<profile> (so its
+    results go to their own build folder), written to build/<name>-<profile>/config.yaml: every stage and
+    worker process re-reads that one file."""
+    profiles = raw.get("profiles") or {}
+    if profile not in profiles:
+        raise ConfigError(f"{path}: no profile {profile!r} (known: {', '.join(profiles) or 'none'})")
+    merged = _merge({k: v for k, v in raw.items() if k != "profiles"}, profiles[profile] or {})
+    merged["name"] = f"{raw.get('name')}-{profile}"
+    merged["profile_of"] = str(path)
+    out = Path("build") / merged["name"] / "config.yaml"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(yaml.safe_dump(merged, sort_keys=False))
+    return merged, out
+
+
+def load(path: str | Path, profile: str | None = None) -> Config:
     path = Path(path)
     if not path.exists():
         raise ConfigError(f"{path}: no such configuration file")
@@ -164,4 +199,6 @@ def load(path: str | Path) -> Config:
         raw = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
         raise ConfigError(f"{path}: not valid YAML ({e})") from None
+    if profile:
+        raw, path = apply_profile(raw if isinstance(raw, dict) else {}, path, profile)
     return parse(raw, path)

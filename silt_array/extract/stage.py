@@ -20,12 +20,14 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+import yaml
 
 from ..analysis import design
 from ..analysis.linearity import sine_test, transition_dnl_inl
 from ..analysis.model import Comparator, HybridDAC
 from ..analysis.montecarlo import kt_c_noise, mim_sigma_rel, yield_against
 from ..analysis.model import with_unit_mismatch
+from ..config import ConfigError
 from ..datasheet.sources import dac_to_json, load_json
 from ..report import spec_table_md, write_stage
 from ..sar.stage import clocking, sar_config
@@ -227,6 +229,19 @@ def run(cfg, args) -> bool:
     return converged and all(s["pass"] for s in spec)
 
 
+def carry_set(cfg) -> list[int]:
+    """The carries the transistor-level step measures: `extract: carries: all` (every coarse/fine carry,
+    default) or `major` (the coarse groups' major carries, the coarse/fine boundary first: the short sign-off)."""
+    raw = (yaml.safe_load(Path(cfg.path).read_text()) or {}).get("extract") if cfg.path else None
+    which = (raw or {}).get("carries", "all")
+    every = transitions.carry_codes(cfg.n, cfg.y)
+    if which == "all":
+        return every
+    if which == "major":
+        return [k for k in every if k & (k - 1) == 0]
+    raise ConfigError(f"{cfg.path}: extract.carries must be 'all' or 'major', got {which!r}")
+
+
 def transistor_carries(tech, cfg, kw: dict, vref_lsb: float, work: Path) -> dict:
     """The loop's last step, at transistor level (tt, 27 C): the DNL at every coarse/fine carry from the
     extracted DAC's switching (extract.transitions) at the model's V_REF,LSB and 1 % above it, V_REF,LSB
@@ -235,7 +250,7 @@ def transistor_carries(tech, cfg, kw: dict, vref_lsb: float, work: Path) -> dict
     sc = sar_config(cfg)
     tm = transitions.Timing(clocking(cfg, sc), sc.t_logic_max_s)
     s = transitions.Setup(cfg.x, cfg.y, cfg.n, cfg.vdd, cfg.vref_msb, cfg.vref_msb / 2, tm)
-    carries = transitions.carry_codes(cfg.n, cfg.y)
+    carries = carry_set(cfg)
     d0 = transitions.measure(tech, s, corner, kw, vref_lsb, carries, work / "model_vref")
     d1 = transitions.measure(tech, s, corner, kw, vref_lsb * (1 + transitions.STEP), carries, work / "step")
     scale = transitions.best_scale(d0, d1, carries, cfg.n)
