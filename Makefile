@@ -1,10 +1,11 @@
 # silt-array: `make` builds the default configuration end to end, `make test` runs the suite.
 CONFIG ?= configs/sar10.yaml
 RUNS ?= 1000
+JOBS ?= 2
 PY ?= python3
 STAMP := build/.installed
 
-.PHONY: all install test test-fast mc signoff-reduced clean
+.PHONY: all install test test-fast mc signoff-short signoff-reduced release clean
 
 all: $(STAMP)
 	silt-array all $(CONFIG)
@@ -15,8 +16,15 @@ $(STAMP): pyproject.toml
 
 install: $(STAMP)
 
+# the suite, then the short sign-off; both always run, either failing fails the target
 test: $(STAMP)
-	$(PY) -m pytest -q -x tests
+	rc=0; $(PY) -m pytest -q tests || rc=1; $(MAKE) signoff-short || rc=1; exit $$rc
+
+# CI's sign-off (profile short of the config: tt/27, ss/-40, ff/85 C, reduced counts) from a clean folder,
+# $(JOBS) parallel simulator processes; ends in the gate against configs/<name>.unmet.yaml
+signoff-short: $(STAMP)
+	rm -rf build/$(basename $(notdir $(CONFIG)))-short
+	silt-array signoff $(CONFIG) --profile short --jobs $(JOBS)
 
 test-fast: $(STAMP)
 	$(PY) -m pytest -q -m "not slow" tests
@@ -25,12 +33,15 @@ mc: $(STAMP)
 	silt-array analyze $(CONFIG) --mc-runs $(RUNS)
 	silt-array extract $(CONFIG) --mc-runs $(RUNS)
 
-# every stage but the full transistor-level sim (~5 h): its reduced carry-code set (~20 min) instead;
-# what docs/datasheets/sar10.md is generated from (about 2.5 h here: the comparator's trimmed offset MC ~75 min)
+# every stage at the six corners but the full transistor-level sim (~5 h): its reduced carry-code set instead
+# (profile reduced); what docs/datasheets/sar10.md is generated from (about 2.5 h here). Its gate fails while
+# the config misses its table: the unmet list holds CI's run only.
 signoff-reduced: $(STAMP)
-	for s in analyze cells sar tile verify extract; do silt-array $$s $(CONFIG) || true; done
-	silt-array sim $(CONFIG) --only carries || true
-	silt-array datasheet $(CONFIG)
+	silt-array signoff $(CONFIG) --profile reduced --jobs $(JOBS)
+
+# refuses while the unmet list or the list of figures without a cross-check holds a row
+release: $(STAMP)
+	$(PY) -m silt_array.datasheet.unmet release $(CONFIG) --profile short
 
 clean:
 	rm -rf build

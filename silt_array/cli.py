@@ -18,8 +18,8 @@ STAGES = {
     "sim": "silt_array.sim.stage",
     "datasheet": "silt_array.datasheet.stage",
     "check": "silt_array.datasheet.check",
+    "signoff": "silt_array.datasheet.signoff",   # every stage in order, then check (= `all`)
 }
-ALL_ORDER = ("analyze", "cells", "sar", "tile", "verify", "extract", "sim", "datasheet", "check")
 
 
 def _available(stage: str) -> bool:
@@ -42,17 +42,14 @@ def main(argv: list[str] | None = None) -> int:
     except ConfigError as e:
         print(f"silt-array: configuration error: {e}", file=sys.stderr)
         return 2
-    stages = [s for s in ALL_ORDER if _available(s)] if args.stage == "all" else [args.stage]
-    ok = True
-    for s in stages:
-        if not _available(s):
-            print(f"silt-array: stage '{s}' is not implemented yet", file=sys.stderr)
-            return 3
-        print(f"== silt-array {s} {cfg.name}", flush=True)
-        passed = importlib.import_module(STAGES[s]).run(cfg, args)
-        print(f"== {s}: {'PASS' if passed else 'FAIL'}", flush=True)
-        ok &= bool(passed)
-    return 0 if ok else 1
+    stage = "signoff" if args.stage == "all" else args.stage
+    if not _available(stage):
+        print(f"silt-array: stage '{stage}' is not implemented yet", file=sys.stderr)
+        return 3
+    print(f"== silt-array {stage} {cfg.name}", flush=True)
+    passed = importlib.import_module(STAGES[stage]).run(cfg, args)
+    print(f"== {stage}: {'PASS' if passed else 'FAIL'}", flush=True)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -202,3 +202,15 @@ def load(path: str | Path, profile: str | None = None) -> Config:
     if profile:
         raw, path = apply_profile(raw if isinstance(raw, dict) else {}, path, profile)
     return parse(raw, path)
+
+
+def source_path(cfg: Config) -> Path:
+    """The configuration file a run comes from: a profile's base file, else cfg.path."""
+    raw = yaml.safe_load(Path(cfg.path).read_text()) if cfg.path else {}
+    return Path((raw or {}).get("profile_of") or cfg.path)
+
+
+def companion(cfg: Config, kind: str) -> Path:
+    """configs/<base>.<kind>.yaml beside the base configuration (kind: brief, unmet)."""
+    base = source_path(cfg)
+    return base.with_name(f"{base.stem}.{kind}.yaml")

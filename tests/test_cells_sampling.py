@@ -105,5 +105,5 @@ def test_extracted_bench_one_corner(tech, cfg, tmp_path):
     spec = {s["name"]: s for s in res["spec"]}
     for name in ("ron_max", "delta_ron", "sndr", "sfdr", "pedestal_nonlin", "junction_fwd_peak"):
         assert spec[name]["pass"], spec[name]
-    # the topology puts 2 V_DD across some terminal pairs at V_DD = 1.2 V (reported, see the module docstring)
-    assert spec["max_terminal_v"]["value"] > 2.0
+    # max_terminal_v is evaluated here; whether it meets its limit is the sign-off gate's (configs/sar10.unmet.yaml)
+    assert spec["max_terminal_v"]["value"] > 0 and spec["max_terminal_v"]["corner"] == "ff_85C"

@@ -89,17 +89,15 @@ def test_bp_switch_undersized_fails_settling(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_cs_switch_settles_at_ss_cold(tech, cfg, tmp_path):
-    """DRC, LVS and the settling lines at the corner that sized the TGs (both TG devices weakest). The
-    cell as a whole does not pass: injection, precharge error (no dummy, see the cell's docstring), P/N
-    capacitance and the ff/85 C leakage lines miss their limits (cells stage report); leakage is a ff/85 C
-    line, skipped in this one-corner run."""
+    """DRC, LVS and the settling lines at the corner that sized the TGs (both TG devices weakest); the
+    ff/85 C leakage line is skipped in this one-corner run. The cell's other lines are held by the sign-off
+    gate against the unmet list (configs/sar10.unmet.yaml), not here."""
     r = cs_switch.characterise(tech, cfg, tmp_path, corners=SS_COLD)
     assert r["clean"], (r["drc_magic"], r["drc_klayout"], r["lvs"])
     lines = {s["name"]: s for s in r["spec"]}
     for name in ("settle_err", "fine_step_err"):
         assert lines[name]["pass"], lines[name]
-    assert not lines["c_pn_off"]["pass"]
-    assert r["skipped"] == ["leak_droop"] and not r["pass"]
+    assert r["skipped"] == ["leak_droop"] and not r["pass"]   # a skipped line fails the cell
 
 
 @pytest.mark.slow

@@ -1,15 +1,22 @@
-"""`silt-array check CONFIG [--plant cu-cs-scale=1.03]`: every line of the fixed table, everywhere.
+"""`silt-array check CONFIG [--plant cu-cs-scale=1.03]`: every line of the run, held against its limit and
+against the unmet list (datasheet/unmet.py).
 
-A line passes only if it was evaluated by a sign-off source (datasheet/sources.py) and every evaluation
-(each corner, Monte Carlo) passes. A missing result is a failure, not a pass. `--plant` re-evaluates the
-linearity lines from the extracted DAC with a fault applied, so anyone can repeat the planted-fault check.
+Every line (datasheet/lines.py: the fixed system table at each corner and in the Monte Carlo, each cell's
+table, DRC/LVS counts, the layout check, controller, loop, conversions, planted faults, stages that ran)
+must pass or be on the list; a missing result is a failure, not a pass. The table of unmet figures, with
+the brief's figure beside each limit, is printed at the end. `--plant` re-evaluates the linearity lines
+from the extracted DAC with a fault applied, so anyone can repeat the planted-fault check.
 """
 from __future__ import annotations
 
 from dataclasses import replace
 
 from ..analysis.linearity import sine_test, transition_dnl_inl
+from ..config import companion
 from ..report import write_stage
+from . import unmet
+from .brief import figures
+from .lines import collect_all
 from .sources import collect, dac_from_json, load_json
 
 PLANTS = {"cu-cs-scale"}
@@ -53,14 +60,9 @@ def summarise(cfg, lines: dict[str, list[dict]]) -> list[dict]:
     return rows
 
 
-def run(cfg, args) -> bool:
-    plants = parse_plants(getattr(args, "plant", []) or [])
-    lines = collect(cfg.build_dir, cfg)
-    if plants:
-        for l in planted_lines(cfg, plants):
-            lines[l["name"]] = [l]
-    rows = summarise(cfg, lines)
-    md = [f"# check {cfg.name}" + (f" (planted: {plants})" if plants else ""), "",
+def run_planted(cfg, plants: dict[str, float]) -> bool:
+    rows = summarise(cfg, {**collect(cfg.build_dir, cfg), **{l["name"]: [l] for l in planted_lines(cfg, plants)}})
+    md = [f"# check {cfg.name} (planted: {plants})", "",
           "| line | status | evaluations | worst value | limit | margin | worst at |", "|---|---|---|---|---|---|---|"]
     for r in rows:
         w = r.get("worst")
@@ -68,6 +70,21 @@ def run(cfg, args) -> bool:
                   + (f"{w['value']:.4g} {w['unit']} | {w['limit']:g} | {w['margin']:+.4g} | "
                      f"{w.get('corner', '-')} ({w['source']}) |" if w else "- | - | - | - |"))
     text = "\n".join(md) + "\n"
-    write_stage(cfg.build_dir, "check" if not plants else "check_planted", {"lines": rows, "plants": plants}, text)
+    write_stage(cfg.build_dir, "check_planted", {"lines": rows, "plants": plants}, text)
     print(text)
     return all(r["pass"] for r in rows)
+
+
+def run(cfg, args) -> bool:
+    from .signoff import ORDER
+    plants = parse_plants(getattr(args, "plant", []) or [])
+    if plants:
+        return run_planted(cfg, plants)
+    ul = unmet.load_list(companion(cfg, "unmet"), cfg.name)
+    verdicts = unmet.gate(collect_all(cfg.build_dir, cfg, list(ORDER)), ul)
+    text = unmet.table(verdicts, figures(cfg), f"Unmet figures of {cfg.name} ({ul.path})")
+    write_stage(cfg.build_dir, "check", {"list": str(ul.path), "pass": unmet.passed(verdicts),
+                                          "verdicts": [{k: v for k, v in d.items() if k != "row"} for d in verdicts]},
+                f"# check {cfg.name}\n\n" + text + "\n" + unmet.crosscheck_table(ul))
+    print(text + "\n" + unmet.crosscheck_table(ul))
+    return unmet.passed(verdicts)

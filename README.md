@@ -7,20 +7,40 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
 ## Set-up on a fresh machine
 
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
-    make test     # runs the test suite (what CI runs: .ci/run)
+    make test     # the test suite, then the short sign-off of sar10 (what CI runs: .ci/run)
 
 `make` takes about 5.5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
 (97 codes at six corners plus noise, ideal-comparator and Monte Carlo runs); a run that is stopped resumes
 from its finished chunks. The comparator's cells stage alone takes about 75 min here (offset Monte Carlo with
 the trim calibration of every sample at six corners). `make test` takes about 20 min.
 
-Other targets: `make mc RUNS=N` (longer Monte Carlo: analysis and extracted weights), `make clean`.
+Other targets: `make signoff-short` (CI's sign-off, below), `make signoff-reduced` (six corners, the sim's
+carry codes: what `docs/datasheets/sar10.md` is generated from), `make release` (refuses while the unmet list
+or the list of figures without a cross-check holds a row), `make mc RUNS=N` (longer Monte Carlo: analysis and
+extracted weights), `make clean`.
+
+## Sign-off and the unmet list
+
+`make signoff-short` = `silt-array signoff configs/sar10.yaml --profile short --jobs 2`: every stage of the
+configuration from a clean folder (`build/sar10-short`), with the profile `short` of `configs/sar10.yaml` merged
+on top: tt/27 °C, ss/−40 °C and ff/85 °C; Monte Carlo of 10 runs (comparator offset, extracted capacitor
+weights); the extraction loop's transistor-level step at the coarse groups' major carries (32, 64, 128, 256,
+512); full-ADC conversions at the codes either side of each of them. Then the planted faults (`plants`
+stage: C_u,cs mis-sized, a net shorted and one opened in the layout, a MiM spacing cut, a dummy removed, a
+shield cut, each caught for its own reason) and `check`: every line of the run — the system table at each
+corner and in the Monte Carlo, each cell's table, the DRC counts (Magic and the kit's KLayout deck) and LVS
+verdict of every layout, the layout check, controller, loop convergence, conversions, planted faults, and
+each stage having finished — against its limit and against `configs/sar10.unmet.yaml`, the one list of
+unmet figures. The gate fails when a line outside the list fails or is missing, when a listed line passes
+(take it off), and when a listed value gets worse than recorded beyond the list's tolerance. CI prints the
+list with the brief's figure (`configs/sar10.brief.yaml`) beside each limit, and the figures that have no
+independent cross-check yet, at the end of every run.
 Everything generated goes to `build/<config>/` (git-ignored). Tools used where they lie: ngspice,
 Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_ROOT`.
 
 ## Command
 
-    silt-array STAGE CONFIG [--mc-runs N] [--gds FILE] [--plant FAULT] [--only CELL]
+    silt-array STAGE CONFIG [--profile NAME] [--jobs N] [--mc-runs N] [--gds FILE] [--plant FAULT] [--only CELL]
 
 | stage | what it does | result |
 |---|---|---|
@@ -32,7 +52,9 @@ Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_
 | extract | the loop: extract, read C_p,in, group weights and the CS plates' precharged parasitics, re-solve (4.2)/(4.3), re-size each coarse group's unit length, regenerate; then the code transitions at all coarse/fine carries at transistor level (tt, 27 °C) and V_REF,LSB re-solved from them (~45 min); linearity, Monte Carlo | `extract.json` |
 | sim | transistor-level conversions of the whole ADC from the extracted views | `sim.json` |
 | datasheet | `datasheet.md` / `.html` from the stage results | |
-| check | every line of the fixed specification table; non-zero exit if any fails or is missing (`--plant cu-cs-scale=1.03`) | `check.json` |
+| plants | planted faults on the build's views, each must be caught for its own reason | `plants.json` |
+| check | every line of the run against its limit and the unmet list; non-zero exit when the gate fails (`--plant cu-cs-scale=1.03`: the linearity lines with a mis-scaled C_u,cs) | `check.json` |
+| signoff (= all) | every stage above in order, each to its end (a crash is a failing line, `stages.json`), then check | |
 
 Each stage writes `build/<config>/<stage>.json` and `<stage>.md`; every spec line carries value,
 limit, margin and pass/fail, and the stage exits non-zero when a check fails.
