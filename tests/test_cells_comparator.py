@@ -8,7 +8,9 @@ import pytest
 from scipy.stats import norm
 
 from silt_array.cells import bench_comparator as B
-from silt_array.cells.comparator import PINS, CompParams, comparator, netlist, pair_pattern, rows, SWAP, trim_bits
+from silt_array.cells.comparator import (PINS, CompParams, comparator, evaluate, netlist, offset_residual_limit_v,
+                                        pair_pattern, rows, SWAP, trim_bits)
+from silt_array.cells.stage import cell_spec
 from silt_array.config import load as load_config
 from silt_array.tech import Corner, load
 
@@ -82,6 +84,51 @@ def test_probit_fit_recovers_sigma():
     assert abs(sigma - 3e-4) < 4 * se and abs(mu - 1e-4) < 3e-5
 
 
+def _fake_bench(raw_v: float, trimmed_v: float) -> dict:
+    """A bench result with every field evaluate() reads: offset MC raw/trimmed sigma as given, the rest inside."""
+    dec = {"t_dec_s": 10e-9, "correct": True, "energy_j": 400e-15, "kick_diff_end_v": 0.0}
+    corner = {"offset_mc": {"sigma_v": trimmed_v, "raw_sigma_v": raw_v},
+              "trim": {"range_hi_v": 4 * raw_v, "range_lo_v": -4 * raw_v},
+              "noise": {"sigma_v": 0.1e-3},
+              "decision": {f"{cm:g}": {"t_dec_s": 10e-9, "correct": True,
+                                       "pos": dict(dec), "neg": dict(dec)} for cm in B.BenchSetup.cms}}
+    return {"corners": {"tt_27C": corner}}
+
+
+@pytest.mark.parametrize("raw_mv,trimmed_mv,raw_ok,trimmed_ok", [
+    (1.99, 0.249, True, True), (2.01, 0.249, False, True), (1.99, 0.251, True, False)])
+def test_offset_lines_raw_against_brief_trimmed_against_cell_line(cfg, raw_mv, trimmed_mv, raw_ok, trimmed_ok):
+    """comp_offset_sigma (the brief's 2 mV) evaluates the raw Monte Carlo sigma, offset_residual_sigma (0.25 mV)
+    the trimmed residual: each line fails just past its limit and passes just inside, independently."""
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n)
+    lines = {l["name"]: l for l in evaluate(cfg, {}, s, _fake_bench(raw_mv * 1e-3, trimmed_mv * 1e-3))}
+    assert lines["comp_offset_sigma"]["value"] == pytest.approx(raw_mv)
+    assert lines["comp_offset_sigma"]["pass"] is raw_ok
+    assert lines["offset_residual_sigma"]["value"] == pytest.approx(trimmed_mv)
+    assert lines["offset_residual_sigma"]["pass"] is trimmed_ok
+
+
+def test_system_readers_use_the_trimmed_residual(cfg, tmp_path, monkeypatch):
+    """The extract and sim stages' Monte Carlo draw the trimmed residual (what the calibrated converter sees),
+    never the raw sigma the spec line holds; without a bench result, the residual's limit (0.25 mV), not 2 mV."""
+    import json
+    from dataclasses import replace as dc_replace
+    from silt_array.extract.stage import _comparator_numbers
+    from silt_array.sim.stage import offset_sigma_v
+    assert offset_residual_limit_v(cfg)[0] == pytest.approx(0.25e-3)
+    monkeypatch.chdir(tmp_path)                       # build/<name>/ under tmp_path
+    c = dc_replace(cfg, path=ROOT / "configs" / "sar10.yaml", name="readers")
+    assert _comparator_numbers(c)["offset_sigma_v"] == pytest.approx(0.25e-3)
+    assert offset_sigma_v(c, "tt")[0] == pytest.approx(0.25e-3)
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n)
+    bench = _fake_bench(1.3e-3, 0.1e-3)
+    (c.build_dir / "cells").mkdir(parents=True)
+    (c.build_dir / "cells" / "comparator.json").write_text(json.dumps(
+        {**bench, "spec": evaluate(cfg, {}, s, bench)}))
+    assert _comparator_numbers(c)["offset_sigma_v"] == pytest.approx(0.1e-3)
+    assert offset_sigma_v(c, "tt")[0] == pytest.approx(0.1e-3)
+
+
 @pytest.mark.slow
 def test_trnoise_sizing_matches_noise_analysis(tech, tmp_path):
     """The density -> trnoise amplitude rule (bench_comparator.trnoise_amplitude on the white floor of the
@@ -105,10 +152,12 @@ def test_layout_drc_lvs_clean_and_open_caught(tech, tmp_path):
 @pytest.mark.slow
 def test_trim_polarity_and_range_wrong_polarity_caught(tech, cfg, tmp_path):
     """Schematic, nominal devices, tt 27 C: a positive code lowers the offset, monotone, by a step whose
-    quantisation residual (step / sqrt(12)) fits comp_offset_sigma, over a range of > +-4.6 mV (3 x the
+    quantisation residual (step / sqrt(12)) fits the trimmed-residual line (cells.comparator.spec.
+    offset_residual_sigma), over a range of > +-4.6 mV (3 x the
     1.54 mV raw sigma); the same check on a netlist with each trim bank on the other node (planted wrong
     polarity) fails. (The schematic lacks the node parasitics: its step is about twice the extracted one.)"""
     s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_seed=cfg.mc_seed)
+    residual_v = cell_spec(cfg, "comparator")["offset_residual_sigma"].limit * 1e-3
 
     def sweep(tag, swapped):
         path = tmp_path / f"{tag}.spice"
@@ -117,7 +166,7 @@ def test_trim_polarity_and_range_wrong_polarity_caught(tech, cfg, tmp_path):
         return B.trim_sweep(tech, s, path, Corner("tt", 27.0), tmp_path / tag)
 
     def ok(r):
-        return (r["monotone"] and 0 < r["step_v"] / np.sqrt(12) < cfg.spec["comp_offset_sigma"].limit * 1e-3
+        return (r["monotone"] and 0 < r["step_v"] / np.sqrt(12) < residual_v
                 and min(r["range_hi_v"], -r["range_lo_v"]) > 3 * 1.54e-3)
 
     good, bad = sweep("good", False), sweep("swapped", True)
@@ -131,7 +180,7 @@ def test_offset_mc_trim_residual(tech, cfg, tmp_path):
     """Schematic offset MC with the foreground calibration (6 runs, tt 27 C): the trimmed residual of every
     run is within half a trim step of zero (0.6 x the sample's mean step per code: the steps are not all
     alike) and its sigma below half the raw one; with the wrong-polarity trim
-    the same calibration leaves a residual no smaller than the raw offset. Not against comp_offset_sigma: the
+    the same calibration leaves a residual no smaller than the raw offset. Not against offset_residual_sigma: the
     schematic lacks the node parasitics and steps about twice the extracted cell (0.7 mV, residual ~0.2 mV);
     the spec line is signed off on the extracted cell (characterise)."""
     s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=6, mc_seed=cfg.mc_seed)
@@ -149,8 +198,8 @@ def test_offset_mc_trim_residual(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
-    """Schematic offset MC (16 runs, tt 27 C): the sized pair stays inside the brief's 2 mV, a pair of
-    1/17 of the gate area does not."""
+    """Schematic offset MC (16 runs, tt 27 C): the sized pair's raw sigma stays inside the brief's 2 mV (the spec
+    line comp_offset_sigma, held on the raw sigma), a pair of 1/17 of the gate area does not."""
     s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=16, mc_seed=cfg.mc_seed)
     sig = {}
     for tag, p in (("sized", CompParams()), ("small", CompParams(w_in=1.5, nf_in=4, l_in=0.35))):
@@ -158,4 +207,5 @@ def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
         path = tmp_path / f"{tag}.spice"
         path.write_text(dut.text)
         sig[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)["raw_sigma_v"]
-    assert sig["sized"] < 2e-3 < sig["small"], sig
+    assert cfg.spec["comp_offset_sigma"].limit == 2.0
+    assert sig["sized"] < cfg.spec["comp_offset_sigma"].limit * 1e-3 < sig["small"], sig

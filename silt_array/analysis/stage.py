@@ -42,8 +42,9 @@ def _mc_job(a) -> dict:
         return {"offset_sigma_mv": p, "dnl_p99": r["dnl_p99"], "inl_p99": r["inl_p99"],
                 "enob_p01": r["enob_p01"], "runs_with_missing_codes": r["runs_with_missing_codes"],
                 "yield": mc.yield_against(r, cfg.spec["dnl"].limit, cfg.spec["inl"].limit, cfg.spec["enob"].limit)}
+    from ..cells.comparator import offset_residual_limit_v      # the trimmed residual's limit, not the raw line
     return mc.unit_mismatch(d, cu, cu_cs, s_sign, runs, cfg.mc_seed + 2, noise_v=noise_v,
-                            offset_sigma_v=cfg.spec["comp_offset_sigma"].limit * 1e-3)
+                            offset_sigma_v=offset_residual_limit_v(cfg)[0])
 
 
 def analyze(cfg, runs: int) -> dict:
@@ -81,7 +82,8 @@ def analyze(cfg, runs: int) -> dict:
                    cfg.spec["dac_area"].evaluate(out["area"]["total_mm2"]),
                    cfg.spec["power_total"].evaluate(out["power"]["total_uw"])]
     out["spec_basis"] = (f"behavioural estimate, {runs} runs: unit mismatch (combined MiM model), comparator offset "
-                         f"sigma at its spec limit, comparator noise at its limit plus kT/C at 85 C; p99/p01 quantiles")
+                         f"sigma at the trimmed residual's limit (cells.comparator.spec.offset_residual_sigma), "
+                         f"comparator noise at its limit plus kT/C at 85 C; p99/p01 quantiles")
     return out
 
 

@@ -5,7 +5,8 @@
 - input_cap(): small-signal capacitance per input in reset (the state while the DAC settles) and evaluation.
 - offset_mc(): Monte Carlo offset with the kit's mismatch sections (setseed + mc_source per run, bisection),
   raw (trim code 0) and after the foreground calibration of the trim (the code with the smallest |offset|);
-  comp_offset_sigma is signed off on the trimmed residual, the raw sigma is reported beside it.
+  comp_offset_sigma (the brief's 2 mV) is signed off on the raw sigma, the cell line offset_residual_sigma on
+  the trimmed residual (the offset the calibrated converter sees).
 - trim_sweep(): offset against trim code on nominal devices: polarity, step and range of the trim.
 - noise(): transient noise. ngspice has no device noise in transient, so trnoise sources stand in for it:
     1. a noiseless evaluation at zero input gives the node voltages at two instants: t_int, mid-integration
@@ -464,7 +465,7 @@ def offset_mc(tech: Technology, s: BenchSetup, dut_path: Path, corner: Corner, w
     higher code, comparator.trim_bits) until the offset changes sign (or the range ends, or trim_walk
     codes); (5) the walked code with the smallest |offset| is taken and its measured offset is the
     residual. On a monotone trim (5) is the code minimising |offset|; a wrong-polarity trim walks away from
-    zero and its residual grows, which the spec line comp_offset_sigma then catches.
+    zero and its residual grows, which the cell line offset_residual_sigma then catches.
     With s.cm_check, each sample's raw offset and its offset at the code calibrated at vcm are measured again
     at those input common modes (the trim's shift per code grows with the common mode).
     Limits: the bisection resolution is 2 vrange / 2^nbis (20 uV); the calibration is noiseless (a hardware

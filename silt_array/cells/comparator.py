@@ -560,7 +560,8 @@ def bench_setup(cfg, bench: dict, mc_runs: int | None = None):
 
 def characterise(tech: Technology, cfg, outdir: Path, mc_runs: int | None = None) -> dict:
     """DRC, LVS, Magic extraction with parasitic caps, then every bench on the extracted netlist over
-    cfg.corners; spec lines from cfg.spec (comp_noise_rms, comp_offset_sigma) and cells.comparator.spec."""
+    cfg.corners; spec lines from cfg.spec (comp_noise_rms, comp_offset_sigma on the raw offset sigma) and
+    cells.comparator.spec (offset_residual_sigma on the trimmed residual, ...)."""
     from ..extract.magic import extract
     from ..verify.cell import verify_cell
     from .stage import cell_config
@@ -664,6 +665,17 @@ def trim_range_sigma(c: dict) -> float:
     return min(t["range_hi_v"], -t["range_lo_v"]) / c["offset_mc"]["raw_sigma_v"]
 
 
+def offset_residual_limit_v(cfg) -> tuple[float, str]:
+    """The comparator offset sigma the calibrated converter may see (V) and where it comes from: the cell line
+    cells.comparator.spec.offset_residual_sigma (trimmed residual), else, in a configuration without that line,
+    the spec line comp_offset_sigma. Used where no comparator bench result exists yet."""
+    from .stage import cell_spec
+    line = cell_spec(cfg, "comparator").get("offset_residual_sigma")
+    if line is not None:
+        return line.limit * 1e-3, "cell limit cells.comparator.spec.offset_residual_sigma (trimmed residual)"
+    return cfg.spec["comp_offset_sigma"].limit * 1e-3, "spec limit comp_offset_sigma (no offset_residual_sigma line)"
+
+
 def _worst(values: list[float], key=abs) -> float:
     return max(values, key=key)
 
@@ -682,12 +694,15 @@ def evaluate(cfg, conf: dict, s, bench: dict) -> list[dict]:
     ok_cms = [cm for cm in s.cms if all(t_dec(c, f"{cm:g}") <= s.t_budget_s for c in cs)]
     low = min((cm for cm in ok_cms if all(x in ok_cms for x in s.cms if cm <= x <= max(s.cms))), default=float("inf"))
     lines = [
-        # on the trimmed residual (offset at the code the foreground calibration picks, bench_comparator.offset_mc);
-        # the raw (untrimmed) sigma is in the summary and in offset_mc.raw_sigma_v
-        {**cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["sigma_v"] for c in cs) * 1e3),
+        # the brief's line on the raw (untrimmed, code 0) offset sigma; the trimmed residual (offset at the code the
+        # foreground calibration picks, bench_comparator.offset_mc) is the cell line offset_residual_sigma
+        {**cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["raw_sigma_v"] for c in cs) * 1e3),
+         "source": f"cells/comparator.json: Monte Carlo offset, raw (trim code 0) at V_CM {vcm} V, worst corner "
+                   f"(trimmed residual up to {max(c['offset_mc']['sigma_v'] for c in cs) * 1e3:.3f} mV: "
+                   f"offset_residual_sigma)"},
+        {**spec["offset_residual_sigma"].evaluate(max(c["offset_mc"]["sigma_v"] for c in cs) * 1e3),
          "source": f"cells/comparator.json: Monte Carlo offset after foreground trim calibration at V_CM {vcm} V "
-                   f"(residual at the calibrated code; raw sigma up to "
-                   f"{max(c['offset_mc']['raw_sigma_v'] for c in cs) * 1e3:.2f} mV)"},
+                   f"(residual at the calibrated code), worst corner"},
         spec["trim_range_sigma"].evaluate(min(trim_range_sigma(c) for c in cs)),
         cfg.spec["comp_noise_rms"].evaluate(max(c["noise"]["sigma_v"] for c in cs) / s.lsb),
         spec["t_decision_ns"].evaluate(max(t_dec(c, f"{cm:g}") for c in cs for cm in cm_dec) * 1e9),

@@ -110,20 +110,25 @@ def one_pass(tech, cfg, idx: int, cs_l: list[float] | None, work: Path) -> dict:
 
 
 def _comparator_numbers(cfg) -> dict:
-    """Offset sigma and noise from the comparator's sign-off (cells stage), else the spec limits, labelled."""
+    """Offset sigma and noise from the comparator's sign-off (cells stage), else the limits, labelled. The offset is
+    the trimmed residual (offset_mc.sigma_v per corner, worst corner: the comparator's foreground calibration; the
+    decks tie the trim pins to comparator.SYSTEM_TRIM_CODE), the offset the calibrated converter sees; the spec
+    line comp_offset_sigma holds the raw sigma and is not read here."""
     j = load_json(cfg.build_dir / "cells" / "comparator.json") or {}
     lines = {s["name"]: s for s in j.get("spec", [])}
+    mcs = [c.get("offset_mc", {}) for c in (j.get("corners") or {}).values()]
+    mcs = [m for m in mcs if m.get("sigma_v")]
     lsb = 2 * cfg.vref_msb / 2 ** cfg.n
-    if "comp_offset_sigma" in lines and "comp_noise_rms" in lines:
-        # comp_offset_sigma is the trimmed residual (the comparator's foreground calibration; the decks tie the
-        # trim pins to comparator.SYSTEM_TRIM_CODE), the offset the calibrated converter sees
-        off = max(s["value"] for s in j["spec"] if s["name"] == "comp_offset_sigma")
+    if mcs and "comp_noise_rms" in lines:
+        off = max(m["sigma_v"] for m in mcs) * 1e3
         nz = max(s["value"] for s in j["spec"] if s["name"] == "comp_noise_rms")
-        trimmed = all("raw_sigma_v" in c.get("offset_mc", {}) for c in (j.get("corners") or {}).values())
+        trimmed = all("raw_sigma_v" in m for m in mcs)
         src = (f"cells/comparator.json (worst corner; offset: {'trimmed residual' if trimmed else 'raw, untrimmed'})")
     else:
-        off, nz = cfg.spec["comp_offset_sigma"].limit, cfg.spec["comp_noise_rms"].limit
-        src = "spec limits (comparator not characterised yet)"
+        from ..cells.comparator import offset_residual_limit_v
+        lim_v, lim_src = offset_residual_limit_v(cfg)
+        off, nz = lim_v * 1e3, cfg.spec["comp_noise_rms"].limit
+        src = f"limits (comparator not characterised yet): offset {lim_src}, noise spec limit comp_noise_rms"
     return {"offset_sigma_v": off * 1e-3, "noise_v": nz * lsb, "source": src}
 
 

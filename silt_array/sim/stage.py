@@ -112,16 +112,20 @@ def comparator_noise_v(cfg: Config, corner: str) -> tuple[float, str]:
 
 def offset_sigma_v(cfg: Config, process: str) -> tuple[float, str]:
     """The offset the calibrated converter sees: the comparator's trimmed residual sigma (offset_mc.sigma_v, the
-    number comp_offset_sigma is signed off on; the deck ties the trim pins to the code nominal devices calibrate
-    to, comparator.SYSTEM_TRIM_CODE), worst temperature of `process`; a comparator.json from before the trim
-    (no raw_sigma_v beside it) is labelled as the raw sigma it is."""
+    number the cell line cells.comparator.spec.offset_residual_sigma is signed off on; the spec line
+    comp_offset_sigma holds the raw sigma, which the calibrated converter does not see; the deck ties the trim
+    pins to the code nominal devices calibrate to, comparator.SYSTEM_TRIM_CODE), worst temperature of `process`;
+    a comparator.json from before the trim (no raw_sigma_v beside it) is labelled as the raw sigma it is.
+    Without a bench result: the residual's limit (comparator.offset_residual_limit_v)."""
     mcs = [c.get("offset_mc", {}) for n, c in _comp_cell_data(cfg).items() if n.startswith(process)]
     mcs = [m for m in mcs if m.get("sigma_v")]
     if mcs:
         kind = "trimmed residual" if all("raw_sigma_v" in m for m in mcs) else "raw, untrimmed (pre-trim result)"
         return (float(max(m["sigma_v"] for m in mcs)),
                 f"cells/comparator.json offset Monte Carlo, {kind} ({process}, worst temperature)")
-    return cfg.spec["comp_offset_sigma"].limit * 1e-3, "spec limit comp_offset_sigma (no comparator bench result)"
+    from ..cells.comparator import offset_residual_limit_v
+    lim, src = offset_residual_limit_v(cfg)
+    return lim, f"{src}, no comparator bench result"
 
 
 @dataclass

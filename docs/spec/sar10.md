@@ -11,19 +11,29 @@ and is in `build/sar10/analyze.json`. Conditions: V_DD = V_REF,MSB = 1.2 V, diff
 |---|---|---|---|
 | split | 5 coarse / 5 fine | **x = 5, y = 6** | eq. (3.1) y = n − (x − 1): 5/5 gives 9 bits. x = 5, y = 6 is the thesis's minimum-energy split (C_u,cs ≈ C_u,mcs). |
 | power | ≤ 25 µW | ≤ 25 µW | budget 8.3 µW (below) |
-| DNL | ±0.5 LSB | ±0.5 LSB | product line; holds only with the offset line revised |
+| DNL | ±0.5 LSB | ±0.5 LSB | product line; holds only with the comparator's offset trim (below) |
 | INL | ±1 LSB | ±1 LSB | product line |
 | ENOB | ≥ 9.0 | ≥ 9.0 | product line; holds only with the noise line revised |
 | comparator noise | ≤ 0.3 LSB rms | **≤ 0.2 LSB rms** (0.47 mV) | 0.3 LSB gives ENOB 8.83 < 9.0 (table below) |
-| comparator offset σ | ≤ 2 mV | **≤ 0.25 mV** | offset becomes DNL through the CS coarse conversion: 2 mV σ gives 20 % DNL yield |
+| comparator offset σ | ≤ 2 mV | ≤ 2 mV on the **raw** (untrimmed) σ; trimmed residual **≤ 0.25 mV** (cell line `offset_residual_sigma`) | offset becomes DNL through the CS coarse conversion: 2 mV σ gives 20 % DNL yield, so the trim is required (below) |
 | DAC area | ≤ 0.03 mm² | ≤ 0.03 mm² | estimate 0.0083 mm² before tiling |
 
-The two comparator lines are derived requirements, not product lines; they were tightened because the
-product lines (DNL, ENOB) cannot be met with the requested values. 0.25 mV σ is not a realistic *raw*
-StrongARM offset at this power (Pelgrom, A_VT ≈ 5.5 mV·µm for the lvt nfet, needs ~240 µm² per input
-device): the comparator needs an offset trim (foreground calibration) whose residual meets 0.25 mV. Until
-that trim exists, the offset line and, through it, the DNL line over mismatch are expected to fail in
-sign-off, and the datasheet says so.
+The noise line is a derived requirement, not a product line; it was tightened because ENOB cannot be met
+with the requested value. The offset line keeps the brief's 2 mV, held on the comparator's **raw** (untrimmed)
+offset σ of its Monte Carlo (`cells/comparator.json` `offset_mc.raw_sigma_v`): the sized input pair holds 2 mV
+without calibration, while 0.25 mV raw is not realistic at this power (Pelgrom, A_VT ≈ 5.5 mV·µm for the lvt
+nfet, needs ~240 µm² per input device). A first review revised the line itself to 0.25 mV, a factor 8 from the brief's
+figure and so outside the rule that a revision stays within a factor 2; that revision is withdrawn.
+
+What the DNL budget leaves (section 3, DNL p99 / yield with unit mismatch and noise at its limit): σ_os 0.2 mV →
+0.43 LSB / 100 %, 0.3 mV → 0.50 LSB / 98 %; the raw 2 mV → 2.06 LSB / 20 % (28 % of runs with missing codes).
+A comparator that only meets the brief's line therefore fails DNL, and the offset trim (5-bit foreground
+calibration, `silt_array/cells/comparator.py`) is **required**: its residual is the cell line
+`cells.comparator.spec.offset_residual_sigma` ≤ 0.25 mV, the offset the calibrated converter sees, and the
+system Monte Carlo (extract and sim stages) draws the measured residual, not the raw σ. Measured on the extracted
+cell over the six corners: trimmed residual 0.065–0.107 mV (inside 0.25 mV, which the ±0.5 LSB DNL line leaves
+between 0.2 and 0.3 mV), raw σ 1.30–1.35 mV (inside the brief's 2 mV; e95d5e9). Untrimmed, that raw σ would
+give a DNL p99 between the 1 mV row (1.07 LSB, 58 %) and the 2 mV row (2.06 LSB, 20 %) of section 3.
 
 ## 1. Split and the thesis relations
 - n = 10, x = 5, y = 6 satisfies (3.1). Coarse CS groups 8, 4, 2, 1 × C_u,cs (15 units between the inputs),
@@ -67,7 +77,8 @@ conversion the factor is **1.94**: every fine decision refers comparator noise a
   becomes DNL/INL: 0.25 mV → 0.125 LSB DNL, 1 mV → 0.375, 2 mV → 0.81. Jointly with unit mismatch
   (W = 4 µm) and noise at its limit, DNL p99 / yield against DNL, INL and ENOB: σ_os 0 → 0.32 LSB / 100 %,
   0.2 mV → 0.43 / 100 %, 0.3 mV → 0.50 / 98 %, 0.5 mV → 0.64 / 93 %, 1 mV → 1.07 / 58 %, **2 mV → 2.06 / 20 %**
-  (28 % of runs with missing codes). Line fixed at 0.25 mV.
+  (28 % of runs with missing codes). The brief's 2 mV stays the line on the raw σ; the trimmed residual is
+  held at 0.25 mV (cell line `offset_residual_sigma`), between the 0.2 and 0.3 mV rows.
 - MCS-coarse / CS-fine (x = 6, y = 5, same units) under the same offsets: 0.23 LSB at 0.5 mV, 0.43 at 1 mV,
   0.85 at 2 mV — **about as sensitive as CS-coarse**, not the "≥ 1 vs < 0.5 LSB" of the thesis's Table 3.1
   (at V_OS = 1 LSB both reach ~0.94 LSB here). With equal unit capacitors the fine CS attenuation is the same
