@@ -1,6 +1,7 @@
 """Which sky130_fd_sc_hd cell each leaf of sar_cells.v stands for, and its delays from the liberty."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -34,6 +35,25 @@ LEAVES = {
 # 1.2 V ones. What the gating needs is the ratio of the delay element to clock-to-Q + gate, which these
 # cells keep across corners (see the report).
 LIB_CORNER = {"ss": "ss_n40C_1v28", "tt": "tt_025C_1v80", "ff": "ff_n40C_1v56"}
+
+_LIB_NAME = re.compile(r"^(?P<proc>[a-z]+)_(?P<neg>n?)(?P<temp>\d+)C_(?P<vi>\d+)v(?P<vf>\d+)$")
+
+
+@dataclass(frozen=True)
+class LibPVT:
+    process: str
+    temp_c: float
+    vdd: float
+
+
+def liberty_pvt(lib_corner: str) -> LibPVT:
+    """Process, temperature and voltage of a sky130_fd_sc_hd Liberty corner name: `ss_n40C_1v28` -> ss, -40 C,
+    1.28 V; `tt_025C_1v80` -> tt, 25 C, 1.80 V (the kit writes n for a negative temperature, v for the point)."""
+    m = _LIB_NAME.match(lib_corner)
+    if not m:
+        raise ValueError(f"not a Liberty corner name (<process>_[n]<T>C_<V>v<VV>): {lib_corner!r}")
+    t = float(m["temp"]) * (-1 if m["neg"] else 1)
+    return LibPVT(m["proc"], t, float(f"{m['vi']}.{m['vf']}"))
 
 
 @dataclass(frozen=True)

@@ -3,12 +3,12 @@
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from ..config import Config, ConfigError, SpecLine
+from ..config import SPEC_KINDS, Config, ConfigError, SpecLine
 from ..report import spec_table_md, write_stage
 from ..tech import load as load_tech
 from . import cells, icarus, power, spice
@@ -20,6 +20,9 @@ POWER_LIB = "ss_n40C_1v28"             # the only sky130_fd_sc_hd characterisati
 LEAK_LIBS = ("tt_025C_1v80", "ff_100C_1v65")   # both above 1.2 V: leakage upper bounds
 
 
+LIBERTY_LINES = ("liberty_vdd_error", "liberty_temp_error")   # sar.spec lines of the Liberty pairing
+
+
 @dataclass(frozen=True)
 class SarConfig:
     t_bit_s: float
@@ -28,16 +31,52 @@ class SarConfig:
     t_logic_max_s: float
     t_samp_logic_max_s: float
     wire_cap_per_pin_f: float
+    spec: dict = field(default_factory=dict)     # sar.spec: {name: SpecLine} (limit, kind, unit, reason)
+    reasons: dict = field(default_factory=dict)  # {name: reason}
 
 
 def sar_config(cfg: Config) -> SarConfig:
     raw = yaml.safe_load(Path(cfg.path).read_text()).get("sar") if cfg.path else None
     if not isinstance(raw, dict):
         raise ConfigError(f"{cfg.path}: missing 'sar' entry (controller timing)")
+    floats = [k for k, f in SarConfig.__dataclass_fields__.items() if f.type in (float, "float")]
     try:
-        return SarConfig(**{k: float(raw[k]) for k in SarConfig.__dataclass_fields__})
+        vals = {k: float(raw[k]) for k in floats}
     except KeyError as e:
         raise ConfigError(f"{cfg.path}: sar: missing field {e}") from None
+    except (TypeError, ValueError) as e:
+        raise ConfigError(f"{cfg.path}: sar: a timing field is not a number ({e})") from None
+    spec, reasons = {}, {}
+    for name, line in (raw.get("spec") or {}).items():
+        where = f"{cfg.path}: sar.spec.{name}"
+        if not isinstance(line, dict) or any(k not in line for k in ("limit", "kind", "unit", "reason")):
+            raise ConfigError(f"{where}: needs limit, kind, unit and reason")
+        if line["kind"] not in SPEC_KINDS:
+            raise ConfigError(f"{where}: kind must be one of {SPEC_KINDS}")
+        spec[name] = SpecLine(name, float(line["limit"]), line["kind"], str(line["unit"]), "corners")
+        reasons[name] = str(line["reason"])
+    return SarConfig(**vals, spec=spec, reasons=reasons)
+
+
+def liberty_lines(corners, vdd: float, sc: SarConfig, lib_corner: dict[str, str] | None = None) -> list[dict]:
+    """The Liberty pairing against the sign-off corners: per corner of `corners`, the Liberty file that stands in
+    for its process (cells.LIB_CORNER, or `lib_corner`) read from its name, liberty_vdd_error = Liberty voltage -
+    vdd and liberty_temp_error = Liberty temperature - corner temperature, against sar.spec's limits. A line
+    without a limit in the configuration is reported failed (limit NaN), never passed."""
+    lib_corner = lib_corner or cells.LIB_CORNER
+    out = []
+    for c in corners:
+        if c.process not in lib_corner:
+            raise ConfigError(f"no Liberty corner stands in for process {c.process!r} (known: {sorted(lib_corner)})")
+        lib = lib_corner[c.process]
+        pvt = cells.liberty_pvt(lib)
+        for name, value, unit in (("liberty_vdd_error", pvt.vdd - vdd, "V"),
+                                  ("liberty_temp_error", pvt.temp_c - c.temp_c, "C")):
+            line = sc.spec.get(name) or SpecLine(name, float("nan"), "absmax", unit, "corners")
+            out.append({**line.evaluate(value), "corner": c.name, "liberty": lib, "liberty_process": pvt.process,
+                        "liberty_vdd_v": pvt.vdd, "liberty_temp_c": pvt.temp_c,
+                        "reason": sc.reasons.get(name, "no limit in the configuration (sar.spec)")})
+    return out
 
 
 def clocking(cfg: Config, sc: SarConfig) -> Clocking:
@@ -103,7 +142,9 @@ def run(cfg: Config, args) -> bool:
               SpecLine("sar_switch_overlap", 0, "max", "s", "corners").evaluate(max(r.overlap_s for r in mixed)),
               SpecLine("sar_switch_min_gap", 1e-12, "min", "s", "corners").evaluate(min(r.min_gap_s for r in mixed)),
               SpecLine("sar_switch_state_errors", 0, "max", "", "corners").evaluate(
-                  sum(len(r.state_errors) for r in mixed))]
+                  sum(len(r.state_errors) for r in mixed)),
+              # the Liberty files the delays come from, against V_DD and each sign-off corner's temperature
+              *liberty_lines(cfg.corners, cfg.vdd, sc)]
     data = {"config": cfg.name, "n": cfg.n, "x": cfg.x, "y": cfg.y, "planted": broken,
             "clocking": vars(ck) | {"f_bit_hz": 1 / ck.t_bit, "t_conv_s": ck.t_conv(cfg.n)},
             "logic": [{"timing": r.timing, "codes_ok": r.codes_ok, "codes": r.codes, "errors": r.errors,
@@ -126,7 +167,15 @@ def _markdown(d: dict) -> str:
     lines = [f"# SAR controller — {d['config']} (n={d['n']}, x={d['x']}, y={d['y']})", "",
              ("**Planted fault: delay element removed.**\n" if d["planted"] else "")
              + f"Synchronous bit clock {d['clocking']['f_bit_hz'] / 1e6:g} MHz, conversion "
-             f"{d['clocking']['t_conv_s'] * 1e9:.0f} ns.", "", spec_table_md(d["checks"]), "",
+             f"{d['clocking']['t_conv_s'] * 1e9:.0f} ns.", "",
+             spec_table_md([c for c in d["checks"] if c["name"] not in LIBERTY_LINES]), "",
+             "## Liberty corners against the sign-off corners", "",
+             "Each process corner's delays come from one sky130_fd_sc_hd Liberty file whatever the temperature; "
+             "voltage and temperature read from its name, against V_DD and the corner (limits: sar.spec).", "",
+             "| corner | liberty | line | value | limit | margin | pass |", "|---|---|---|---|---|---|---|",
+             *[f"| {c['corner']} | {c['liberty']} | {c['name']} | {c['value']:+.4g} {c['unit']} | abs ≤ {c['limit']:g} | "
+               f"{c['margin']:+.4g} | {'PASS' if c['pass'] else '**FAIL**'} |"
+               for c in d["checks"] if c["name"] in LIBERTY_LINES], "",
              "## Logic (Icarus, every code, leaf delays per liberty corner)", "",
              "| timing | codes ok | min gap (ns) | overlap (ns) | clk -> switches (ns) | samp -> switches (ns) |",
              "|---|---|---|---|---|---|"]
@@ -156,7 +205,10 @@ NOTES = [
     "signal and a loop-delay check at every corner; the 1 MS/s budget does not need it.",
     "- Leaf delays are the sky130_fd_sc_hd liberty's (inv_1, nor2_1, nand2_1, dlygate4sd3_1, dfrtp_1). Only ss has "
     "a characterisation near 1.2 V (ss_n40C_1v28); tt/ff use 1.80/1.56 V tables, which make the logic faster "
-    "relative to the 1.2 V transistor-level switch cells: pessimistic for the break-before-make gaps.",
+    "relative to the 1.2 V transistor-level switch cells: pessimistic for the break-before-make gaps. The lines "
+    "liberty_vdd_error / liberty_temp_error hold each pairing against V_DD and the corner's temperature: the kit "
+    "has no Liberty at 1.2 V or at 85 C (ss_100C exists only at >= 1.40 V), so they fail until the controller's "
+    "gates are characterised at the sign-off corners.",
     "- The hd cells use sky130_fd_pr__nfet_01v8/pfet_01v8 at L = 0.15 um, outside the project's device set "
     "(lvt, L >= 0.35 um). They serve here as the timing and power reference; an implementation within the "
     "device rule needs its own lvt L = 0.35 um gates (slower, larger pin capacitance).",
