@@ -296,3 +296,12 @@ def timing_problems(cfg_raw: dict, settle_windows_s: dict[str, float] | None = N
         out.append(f"comparator bench t_budget_s {bench_t_budget_s * 1e9:.6g} ns is not the decision limit "
                    f"{t_dec_ns:g} ns")
     return out
+
+
+def figures(cfg) -> dict[str, str]:
+    """spec.<line> -> the brief's figure as the brief words it, for printing beside the limit that derives from
+    it (empty when the configuration has no brief file: sar8 and sar12 carry provisional tables)."""
+    from .config import companion
+    p = companion(cfg, "brief")
+    raw = load(p) if p.exists() else {}
+    return {f"spec.{name}": str(e.get("text", "")) for name, e in ((raw or {}).get("spec") or {}).items()}

@@ -15,7 +15,7 @@ from ..analysis.linearity import sine_test, transition_dnl_inl
 from ..config import companion
 from ..report import write_stage
 from . import unmet
-from .brief import figures
+from ..brief import figures
 from .lines import collect_all
 from .sources import collect, dac_from_json, load_json
 

@@ -128,7 +128,7 @@ def listed_only(ul: UnmetList) -> list[dict]:
 
 def main(argv: list[str] | None = None) -> int:
     from ..config import ConfigError, companion, load
-    from .brief import figures
+    from ..brief import figures
     ap = argparse.ArgumentParser(prog="python -m silt_array.datasheet.unmet")
     ap.add_argument("action", choices=["print", "release"])
     ap.add_argument("config")
