@@ -23,7 +23,7 @@ test: $(STAMP)
 # CI's sign-off (profile short of the config: tt/27, ss/-40, ff/85 C, reduced counts) from a clean folder,
 # $(JOBS) parallel simulator processes; ends in the gate against configs/<name>.unmet.yaml
 signoff-short: $(STAMP)
-	rm -rf build/$(basename $(notdir $(CONFIG)))-short
+	rm -rf build/$(basename $(notdir $(CONFIG)))_short
 	silt-array signoff $(CONFIG) --profile short --jobs $(JOBS)
 
 test-fast: $(STAMP)

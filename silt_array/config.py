@@ -176,14 +176,14 @@ def _merge(base: dict, over: dict) -> dict:
 
 
 def apply_profile(raw: dict, path: Path, profile: str) -> tuple[dict, Path]:
-    """The configuration under `profiles: <profile>:` merged onto the rest, named <name>-<profile> (so its
-    results go to their own build folder), written to build/<name>-<profile>/config.yaml: every stage and
+    """The configuration under `profiles: <profile>:` merged onto the rest, named <name>_<profile> (so its
+    results go to their own build folder), written to build/<name>_<profile>/config.yaml: every stage and
     worker process re-reads that one file."""
     profiles = raw.get("profiles") or {}
     if profile not in profiles:
         raise ConfigError(f"{path}: no profile {profile!r} (known: {', '.join(profiles) or 'none'})")
     merged = _merge({k: v for k, v in raw.items() if k != "profiles"}, profiles[profile] or {})
-    merged["name"] = f"{raw.get('name')}-{profile}"
+    merged["name"] = f"{raw.get('name')}_{profile}"
     merged["profile_of"] = str(path)
     out = Path("build") / merged["name"] / "config.yaml"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 """The one list of unmet figures, and the gate that holds a sign-off run against it.
 
-`configs/<name>.unmet.yaml` lists, per sign-off run (e.g. sar10-short, `make signoff-short`), every line that
+`configs/<name>.unmet.yaml` lists, per sign-off run (e.g. sar10_short, `make signoff-short`), every line that
 fails today: its key (table.name@scope), the value recorded, the limit and the issue working on it; and
 `crosscheck`, the datasheet figures that no independent bench or method checks yet. The gate fails a run
 when a line outside the list fails (or is missing), when a listed line passes (it must leave the list), when

@@ -22,7 +22,7 @@ extracted weights), `make clean`.
 ## Sign-off and the unmet list
 
 `make signoff-short` = `silt-array signoff configs/sar10.yaml --profile short --jobs 2`: every stage of the
-configuration from a clean folder (`build/sar10-short`), with the profile `short` of `configs/sar10.yaml` merged
+configuration from a clean folder (`build/sar10_short`), with the profile `short` of `configs/sar10.yaml` merged
 on top: tt/27 °C, ss/−40 °C and ff/85 °C; Monte Carlo of 10 runs (comparator offset, extracted capacitor
 weights); the extraction loop's transistor-level step at the coarse groups' major carries (32, 64, 128, 256,
 512); full-ADC conversions at the codes either side of each of them. Then the planted faults (`plants`
