@@ -18,6 +18,7 @@ STAGES = {
     "sim": "silt_array.sim.stage",
     "datasheet": "silt_array.datasheet.stage",
     "check": "silt_array.datasheet.check",
+    "plants": "silt_array.verify.plants",
 }
 ALL_ORDER = ("analyze", "cells", "sar", "tile", "verify", "extract", "sim", "datasheet", "check")
 

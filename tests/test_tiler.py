@@ -12,6 +12,7 @@ from silt_array.tech import load
 from silt_array.tiler.assemble import build, dac_ports
 from silt_array.tiler.placement import DUMMY_LSB, binary_counts, common_centroid, grid_shape
 from silt_array.verify.layout_check import check
+from silt_array.verify.plants import cut_capm, cut_shield, drc_rules, lvs_of, open_via, remove_dummy
 
 
 @pytest.fixture(scope="module")
@@ -63,33 +64,16 @@ def test_layout_check_passes_generated(tech, sar8_gds):
 
 
 def test_removed_dummy_fails_verify(tech, sar8_gds, tmp_path):
-    ly = kdb.Layout()
-    ly.read(str(sar8_gds))
-    arr = ly.cell("sar8_mcs_array")
-    next(i for i in arr.each_inst() if i.cell.name.startswith("dummy_unit")).delete()
     bad = tmp_path / "no_dummy.gds"
-    ly.write(str(bad))
+    remove_dummy(sar8_gds, "sar8_mcs_array", bad)
     res = check(tech, bad)
     assert not res["pass"]
     assert not next(c for c in res["checks"] if c["name"].startswith("arrays ringed"))["pass"]
 
 
 def test_cut_shield_fails_verify(tech, sar8_gds, tmp_path):
-    ly = kdb.Layout()
-    ly.read(str(sar8_gds))
-    top = ly.top_cells()[0]
-    top.flatten(True)
-    capm = sorted((p.bbox() for p in kdb.Region(top.shapes(ly.layer(*tech.layers["capm"]))).each()),
-                  key=lambda b: (b.left, b.bottom))[20]
-    m4 = ly.layer(*tech.layers["met4"])
-    reg = kdb.Region(top.shapes(m4))
-    # a 0.5 um slot through the west met4 ring of one unit
-    ring_x = capm.left - int(1000 * (tech.rule("capm.2b_a") + tech.rule("capm.3"))) - 700
-    cut = kdb.Box(ring_x - 800, capm.center().y - 250, ring_x + 800, capm.center().y + 250)
-    top.shapes(m4).clear()
-    top.shapes(m4).insert(reg - kdb.Region(cut))
     bad = tmp_path / "cut_shield.gds"
-    ly.write(str(bad))
+    cut_shield(tech, sar8_gds, bad)
     res = check(tech, bad)
     assert not res["pass"] and res["shields"]["missing"]
     assert {m["layer"] for m in res["shields"]["missing"]} == {"met4"}
@@ -138,47 +122,24 @@ def test_sar10_tile_drc_lvs_verify_clean(sar10_tile):
 
 @pytest.mark.slow
 def test_open_msb_bottom_plate_fails_lvs(tech, sar10_tile, tmp_path):
-    """Remove the via3 where the MSB group's switch stub lands on its bottom-plate line."""
-    from silt_array.extract.magic import extract_for_lvs
-    from silt_array.verify.lvs import lvs
+    """Remove the via3 where the MSB group's switch stub lands on its bottom-plate line: LVS sees the net split."""
     cfg, out, _, _ = sar10_tile
-    dac = build(cfg, tech)
-    blk = dac.blocks["mcs"]
-    x = next(s["x"] for s in blk.segments if s["net"] == "BOT0")
-    y = blk.array.lines["BOT0"]
-    name = blk.cell.name
-    ly = kdb.Layout()
-    ly.read(str(out / "tile" / f"{name}.gds"))
-    v3 = ly.layer(*tech.layers["via3"])
-    hit = [s for s in ly.cell(name).shapes(v3).each() if s.bbox().contains(kdb.Point(x, y))]
-    assert len(hit) == 1
-    ly.cell(name).shapes(v3).erase(hit[0])
+    name = f"{cfg.name}_mcs"
     gds = tmp_path / f"{name}.gds"
-    ly.write(str(gds))
-    ext = extract_for_lvs(tech, gds, name, tmp_path / "w")
-    assert lvs(tech, ext, name, out / "tile" / f"{name}.spice", name, tmp_path / "w")["pass"] is False
+    open_via(tech, cfg, out / "tile" / f"{name}.gds", gds)
+    res = lvs_of(tech, gds, name, out / "tile" / f"{name}.spice", tmp_path / "w")
+    assert res["pass"] is False and res["nets"][0] > res["nets"][1], res
 
 
 @pytest.mark.slow
 def test_cut_mim_spacing_fails_drc(tech, sar10_tile, tmp_path):
     """One unit of the CS array flattened and its capm cut by a slot narrower than capm.2a."""
-    from silt_array.verify.drc import klayout_drc, magic_drc
     cfg, out, _, _ = sar10_tile
-    name = "sar10_cs_array"
-    ly = kdb.Layout()
-    ly.read(str(out / "tile" / f"{name}.gds"))
-    top = ly.cell(name)
-    li = ly.layer(*tech.layers["capm"])
-    next(i for i in top.each_inst() if i.cell.name.startswith("mim_unit")).flatten()
-    c = next(top.shapes(li).each()).bbox()
-    slot = int(1000 * tech.rule("capm.2a")) // 2
-    reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(c.center().x, c.bottom, c.center().x + slot, c.top))
-    top.shapes(li).clear()
-    top.shapes(li).insert(reg)
+    name = f"{cfg.name}_cs_array"
     gds = tmp_path / f"{name}.gds"
-    ly.write(str(gds))
-    assert "capm.2a" in {e["rule"] for e in magic_drc(tech, gds, name, tmp_path / "m")}
-    assert "capm.2a" in {e["rule"] for e in klayout_drc(tech, gds, tmp_path / "k")}
+    cut_capm(tech, out / "tile" / f"{name}.gds", name, gds)
+    found = drc_rules(tech, gds, name, tmp_path)
+    assert "capm.2a" in found["Magic"] and "capm.2a" in found["KLayout"], found
 
 
 @pytest.mark.slow
