@@ -86,7 +86,8 @@ def test_capm_spacing_needs_capm_2a_in_both_decks_and_none_in_the_control():
 def _check(failing: set[str], missing_layers: tuple[str, ...] = ()) -> dict:
     names = [plants.RINGED, plants.SHIELDED, "common-centroid symmetry"]
     checks = [{"name": n, "pass": n not in failing} for n in names]
-    return {"checks": checks, "pass": not failing, "shields": {"missing": [{"layer": l} for l in missing_layers]}}
+    return {"checks": checks, "pass": not failing, "arrays": [{"ring": {"holes": []}}],
+            "shields": {"missing": [{"layer": l} for l in missing_layers]}}
 
 
 def test_layout_plants_need_their_own_check_to_fail():

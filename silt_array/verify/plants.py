@@ -279,8 +279,9 @@ def judge_layout(planted: dict, control: dict, name: str, layers: set[str] | Non
     every check."""
     failed = [c["name"] for c in planted["checks"] if not c["pass"]]
     missing = {m["layer"] for m in planted["shields"]["missing"]}
+    holes = sum(len(a["ring"]["holes"]) for a in planted["arrays"])
     caught = name in failed and (layers is None or missing == layers)
-    reason = (f"layout check fails: {', '.join(failed) or 'nothing'}; shields missing on "
+    reason = (f"layout check fails: {', '.join(failed) or 'nothing'}; {holes} ring hole(s); shields missing on "
               f"{', '.join(sorted(missing)) or 'no layer'}; control: "
               + ("all checks pass" if control["pass"] else
                  "fails " + ", ".join(c["name"] for c in control["checks"] if not c["pass"])))
