@@ -17,6 +17,7 @@ STAGES = {
     "extract": "silt_array.extract.stage",
     "sim": "silt_array.sim.stage",
     "datasheet": "silt_array.datasheet.stage",
+    "plants": "silt_array.verify.plants",
     "check": "silt_array.datasheet.check",
     "signoff": "silt_array.datasheet.signoff",   # every stage in order, then check (= `all`)
 }
