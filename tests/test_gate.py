@@ -149,3 +149,10 @@ def test_release_refuses_while_a_list_holds_a_row(tmp_path, monkeypatch):
     assert U.main(["release", str(cfgp)]) == 1
     (tmp_path / "c.unmet.yaml").write_text(yaml.safe_dump({"runs": {"sar10": []}}))
     assert U.main(["release", str(cfgp)]) == 0
+
+
+def test_ngspice_runs_single_threaded(tmp_path):
+    """Parallel work is separate processes: each ngspice run gets num_threads=1 (its OpenMP default is 2)."""
+    from silt_array.sim import ngspice
+    out = ngspice.run("* t\nV1 a 0 1\nR1 a 0 1k\n.control\necho NT $num_threads\nop\n.endc\n.end\n", tmp_path, "t")
+    assert "NT 1" in out.splitlines()

@@ -12,6 +12,9 @@ from ..tech import Technology
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+SPICEINIT = "set num_threads=1\n"
+
+
 class NgspiceError(RuntimeError):
     pass
 
@@ -22,6 +25,8 @@ def run(deck: str, workdir: Path, name: str, timeout: float = 1800.0) -> str:
     workdir.mkdir(parents=True, exist_ok=True)
     cir = workdir / f"{name}.cir"
     cir.write_text(deck)
+    # one thread per run (ngspice's OpenMP build runs two by default): parallel work is separate processes
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     p = subprocess.run(["ngspice", "-b", cir.name], cwd=workdir, capture_output=True, text=True,
                        timeout=timeout)
     (workdir / f"{name}.log").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
