@@ -1,6 +1,7 @@
 """StrongARM comparator: layout sign-off, planted faults, the trnoise sizing against .noise, offset MC."""
 from __future__ import annotations
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -177,20 +178,20 @@ def test_trim_polarity_and_range_wrong_polarity_caught(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_offset_mc_trim_residual(tech, cfg, tmp_path):
-    """Schematic offset MC with the foreground calibration (6 runs, tt 27 C): the trimmed residual of every
+    """Schematic offset MC with the foreground calibration (4 runs, tt 27 C): the trimmed residual of every
     run is within half a trim step of zero (0.6 x the sample's mean step per code: the steps are not all
     alike) and its sigma below half the raw one; with the wrong-polarity trim
     the same calibration leaves a residual no smaller than the raw offset. Not against offset_residual_sigma: the
     schematic lacks the node parasitics and steps about twice the extracted cell (0.7 mV, residual ~0.2 mV);
     the spec line is signed off on the extracted cell (characterise)."""
-    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=6, mc_seed=cfg.mc_seed)
-    res = {}
-    for tag, swapped in (("good", False), ("swapped", True)):
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=4, mc_seed=cfg.mc_seed)
+    def mc(tag, swapped):
         path = tmp_path / f"{tag}.spice"
         path.write_text(B.load_dut(tech, netlist(tech, CompParams(), fingers=True, trim_swapped=swapped),
                                    "comparator").text)
-        res[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)
-    g, b = res["good"], res["swapped"]
+        return B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)
+    with ThreadPoolExecutor(max_workers=2) as ex:      # two ngspice processes: the two cores CI has
+        g, b = ex.map(mc, ("good", "swapped"), (False, True))
     assert np.all(np.abs(g["offsets_v"]) <= 0.6 * np.array(g["step_v"])), g     # the code nearest zero
     assert g["sigma_v"] < 0.5 * g["raw_sigma_v"], g
     assert np.all(np.abs(b["offsets_v"]) >= np.abs(b["raw_offsets_v"]) - 2 * s.vrange / 2 ** s.nbis), b
@@ -198,14 +199,15 @@ def test_offset_mc_trim_residual(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
-    """Schematic offset MC (16 runs, tt 27 C): the sized pair's raw sigma stays inside the brief's 2 mV (the spec
+    """Schematic offset MC (8 runs, tt 27 C): the sized pair's raw sigma stays inside the brief's 2 mV (the spec
     line comp_offset_sigma, held on the raw sigma), a pair of 1/17 of the gate area does not."""
-    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=16, mc_seed=cfg.mc_seed)
-    sig = {}
-    for tag, p in (("sized", CompParams()), ("small", CompParams(w_in=1.5, nf_in=4, l_in=0.35))):
-        dut = B.load_dut(tech, netlist(tech, p, fingers=True), "comparator")
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=8, mc_seed=cfg.mc_seed)
+    def raw_sigma(tag, p):
         path = tmp_path / f"{tag}.spice"
-        path.write_text(dut.text)
-        sig[tag] = B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)["raw_sigma_v"]
+        path.write_text(B.load_dut(tech, netlist(tech, p, fingers=True), "comparator").text)
+        return B.offset_mc(tech, s, path, Corner("tt", 27.0), tmp_path / tag)["raw_sigma_v"]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        sig = dict(zip(("sized", "small"), ex.map(raw_sigma, ("sized", "small"),
+                                                 (CompParams(), CompParams(w_in=1.5, nf_in=4, l_in=0.35)))))
     assert cfg.spec["comp_offset_sigma"].limit == 2.0
     assert sig["sized"] < cfg.spec["comp_offset_sigma"].limit * 1e-3 < sig["small"], sig

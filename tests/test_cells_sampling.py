@@ -1,6 +1,7 @@
-"""Bootstrapped sampling switch: bench arithmetic (fast), DRC/LVS/extracted bench and planted faults (slow).
+"""Bootstrapped sampling switch: bench arithmetic (fast), DRC/LVS and planted faults (slow).
 
-The slow bench runs one corner (ff, 85 C: worst leakage) on the extracted netlist; the cells stage runs all six.
+The extracted cell's benches and lines are the sign-off's (`make signoff-short`: three corners, gated against
+configs/sar10.unmet.yaml); the cells stage of the full run holds all six.
 """
 from __future__ import annotations
 
@@ -96,14 +97,3 @@ def test_bulk_of_m1_on_ground_fails_delta_ron(tech, cfg, tmp_path):
         r = bs.run(tech, setup, dut, [Corner("tt", 27.0)], tmp_path / tag, ss.lsb_v(cfg), ron_only=True)
         out[tag] = r["tt_27C"]["delta_ron"]
     assert out["good"] < limit < out["bad"], out
-
-
-@pytest.mark.slow
-def test_extracted_bench_one_corner(tech, cfg, tmp_path):
-    res = ss.characterise(tech, cfg, tmp_path, corners=[Corner("ff", 85.0)])
-    assert res["lvs"]["pass"] and not res["drc_magic"] and not res["drc_klayout"]
-    spec = {s["name"]: s for s in res["spec"]}
-    for name in ("ron_max", "delta_ron", "sndr", "sfdr", "pedestal_nonlin", "junction_fwd_peak"):
-        assert spec[name]["pass"], spec[name]
-    # max_terminal_v is evaluated here; whether it meets its limit is the sign-off gate's (configs/sar10.unmet.yaml)
-    assert spec["max_terminal_v"]["value"] > 0 and spec["max_terminal_v"]["corner"] == "ff_85C"

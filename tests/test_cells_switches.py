@@ -1,8 +1,8 @@
 """DAC switches: drawn MOS generator, bottom-plate switch, charge-sharing switch.
 
-Slow tests run Magic, KLayout, Netgen and ngspice. To stay inside the test-time budget the benches run at
-one corner each here (ss/-40 C, where the switches are weakest); `silt-array cells configs/sar10.yaml
---only bp_switch --only cs_switch` runs all six sign-off corners.
+Slow tests run Magic, KLayout, Netgen and ngspice: layout faults and a mis-sized device at one corner
+(ss/-40 C, where the switches are weakest). The nominal cells' lines are the sign-off's (`make signoff-short`
+at three corners, gated against configs/sar10.unmet.yaml; the full run's cells stage at six).
 """
 from __future__ import annotations
 
@@ -59,14 +59,6 @@ def test_mos_generator_is_drc_and_lvs_clean(tech, tmp_path):
 
 
 @pytest.mark.slow
-def test_bp_switch_signs_off(tech, cfg, tmp_path):
-    r = bp_switch.characterise(tech, cfg, tmp_path, corners=SS_COLD)
-    assert r["clean"], (r["drc_magic"], r["drc_klayout"], r["lvs"])
-    assert r["spec"] and all(s["pass"] for s in r["spec"]), r["spec"]
-    assert r["pass"]
-
-
-@pytest.mark.slow
 def test_bp_switch_opened_drain_fails_lvs(tech, tmp_path):
     good = bp_switch.generate(tech)
     bad = bp_switch.generate(tech, bp_switch.BpParams(open_bp_mg=True))
@@ -85,19 +77,6 @@ def test_bp_switch_undersized_fails_settling(tech, cfg, tmp_path):
     lines = {s["name"]: s for s in r["spec"]}
     assert not lines["settle_err"]["pass"] and not lines["ron_max"]["pass"]
     assert not r["pass"]
-
-
-@pytest.mark.slow
-def test_cs_switch_settles_at_ss_cold(tech, cfg, tmp_path):
-    """DRC, LVS and the settling lines at the corner that sized the TGs (both TG devices weakest); the
-    ff/85 C leakage line is skipped in this one-corner run. The cell's other lines are held by the sign-off
-    gate against the unmet list (configs/sar10.unmet.yaml), not here."""
-    r = cs_switch.characterise(tech, cfg, tmp_path, corners=SS_COLD)
-    assert r["clean"], (r["drc_magic"], r["drc_klayout"], r["lvs"])
-    lines = {s["name"]: s for s in r["spec"]}
-    for name in ("settle_err", "fine_step_err"):
-        assert lines[name]["pass"], lines[name]
-    assert r["skipped"] == ["leak_droop"] and not r["pass"]   # a skipped line fails the cell
 
 
 @pytest.mark.slow

@@ -99,28 +99,16 @@ def test_power_estimate(cfg, tmp_path, monkeypatch):
 
 
 @pytest.mark.slow
-def test_mixed_signal_non_overlap_all_corners(cfg, tech, ck, tmp_path):
-    """XSPICE controller + the DAC switch cells over tt/ss/ff x -40/85 C: no plate ever has two switches
-    on; every plate in its expected state. In parallel, the planted fault (delay element removed) at tt
-    must show an overlap."""
+def test_mixed_signal_planted_missing_delay_overlaps(cfg, tech, ck, tmp_path):
+    """XSPICE controller + the DAC switch cells at tt/27 C: with the delay element no plate has two switches
+    on and every plate is in its expected state; without it (planted fault) an overlap shows. The sign-off
+    (`make signoff-short`, sar stage) holds the non-overlap at its three corners, the full run at six."""
     nl = elaborate(cfg.n, cfg.x, cfg.y, tmp_path)
     sup = stage.supplies(cfg, tech)
-
-    def good(p):
-        temps = [c.temp_c for c in cfg.corners if c.process == p]
-        return spice.run_process(tech, nl, cells.timing(tech, cells.LIB_CORNER[p]), sup, ck, p, temps, tmp_path)
-
-    def broken():
-        t = cells.timing(tech, cells.LIB_CORNER["tt"]).without_delay_element()
-        return spice.run_process(tech, nl, t, sup, ck, "tt", [27.0], tmp_path)
-
-    procs = sorted({c.process for c in cfg.corners})
-    with ThreadPoolExecutor(max_workers=len(procs) + 1) as ex:
-        futs = [ex.submit(good, p) for p in procs]
-        fault = ex.submit(broken)
-        results = [r for f in futs for r in f.result()]
-        planted = fault.result()[0]
-    assert len(results) == len(cfg.corners)
-    for r in results:
-        assert r.overlap_s == 0.0 and r.min_gap_s > 0 and not r.state_errors, (r.corner, r.min_gap_s, r.state_errors[:5])
+    t = cells.timing(tech, cells.LIB_CORNER["tt"])
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        good = ex.submit(spice.run_process, tech, nl, t, sup, ck, "tt", [27.0], tmp_path / "good")
+        bad = ex.submit(spice.run_process, tech, nl, t.without_delay_element(), sup, ck, "tt", [27.0], tmp_path / "bad")
+        r, planted = good.result()[0], bad.result()[0]
+    assert r.overlap_s == 0.0 and r.min_gap_s > 0 and not r.state_errors, (r.corner, r.min_gap_s, r.state_errors[:5])
     assert planted.overlap_s > 0 and planted.min_gap_s < 0

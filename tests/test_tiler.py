@@ -1,8 +1,5 @@
-"""Tiler: common-centroid placement, the layout check on planted faults, and the sar10 DAC sign-off."""
+"""Tiler: common-centroid placement, the layout check on planted faults, per-group coarse lengths."""
 from __future__ import annotations
-
-import argparse
-import json
 
 import klayout.db as kdb
 import pytest
@@ -12,7 +9,7 @@ from silt_array.tech import load
 from silt_array.tiler.assemble import build, dac_ports
 from silt_array.tiler.placement import DUMMY_LSB, binary_counts, common_centroid, grid_shape
 from silt_array.verify.layout_check import check
-from silt_array.verify.plants import cut_capm, cut_shield, drc_rules, lvs_of, open_via, remove_dummy
+from silt_array.verify.plants import cut_shield, remove_dummy
 
 
 @pytest.fixture(scope="module")
@@ -92,54 +89,9 @@ def test_foreign_route_beside_comparator_fails_verify(tech, sar8_dac, sar8_gds, 
     assert not res["pass"] and res["comparator_shielding"]["unshielded"]
 
 
-@pytest.fixture(scope="module")
-def sar10_tile(tmp_path_factory):
-    from silt_array.tiler import stage
-    from silt_array.verify import stage as vstage
-    cfg = load_cfg("configs/sar10.yaml")
-    out = tmp_path_factory.mktemp("sar10")
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(type(cfg), "build_dir", property(lambda self: out))
-        ok = stage.run(cfg, argparse.Namespace(jobs=3))
-        vok = vstage.run(cfg, argparse.Namespace(gds=None))
-    return cfg, out, ok, vok
-
-
-@pytest.mark.slow
-def test_sar10_tile_drc_lvs_verify_clean(sar10_tile):
-    cfg, out, ok, vok = sar10_tile
-    data = json.loads((out / "tile.json").read_text())
-    assert vok and all(s["clean"] for s in data["signoff"]), [(s["cell"], s["clean"]) for s in data["signoff"]]
-    assert [s["cell"] for s in data["signoff"]][-1] == "sar10_dac"
-    area = data["area"]["spec"]
-    assert area["name"] == "dac_area" and {"value", "limit", "margin", "pass"} <= set(area)
-    # the stage passes exactly when the area does (known failing line: the coarse slices' switch row)
-    assert ok == area["pass"] == (area["value"] <= area["limit"])
-    assert set(data["area"]["parts_um2"]) == {"coarse", "fine", "dummies", "switches", "routing"}
-    assert all({"net", "layer", "length_um"} <= set(s) for s in data["routing"]["segments"])
-    assert data["ports"][:2] == ["P", "N"]
-
-
-@pytest.mark.slow
-def test_open_msb_bottom_plate_fails_lvs(tech, sar10_tile, tmp_path):
-    """Remove the via3 where the MSB group's switch stub lands on its bottom-plate line: LVS sees the net split."""
-    cfg, out, _, _ = sar10_tile
-    name = f"{cfg.name}_mcs"
-    gds = tmp_path / f"{name}.gds"
-    open_via(tech, cfg, out / "tile" / f"{name}.gds", gds)
-    res = lvs_of(tech, gds, name, out / "tile" / f"{name}.spice", tmp_path / "w")
-    assert res["pass"] is False and res["nets"][0] > res["nets"][1], res
-
-
-@pytest.mark.slow
-def test_cut_mim_spacing_fails_drc(tech, sar10_tile, tmp_path):
-    """One unit of the CS array flattened and its capm cut by a slot narrower than capm.2a."""
-    cfg, out, _, _ = sar10_tile
-    name = f"{cfg.name}_cs_array"
-    gds = tmp_path / f"{name}.gds"
-    cut_capm(tech, out / "tile" / f"{name}.gds", name, gds)
-    found = drc_rules(tech, gds, name, tmp_path)
-    assert "capm.2a" in found["Magic"] and "capm.2a" in found["KLayout"], found
+# The sar10 DAC itself (DRC, LVS and layout check of every block, its area, the opened MSB bottom plate and
+# the cut MiM spacing) is signed off by `make signoff-short` in the same CI run: tile and verify lines, the
+# plants stage, and the gate against configs/sar10.unmet.yaml.
 
 
 @pytest.mark.slow
