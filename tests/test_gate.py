@@ -106,6 +106,9 @@ def test_expected_system_lines_at_every_corner_and_in_the_monte_carlo():
     names = {(m["name"], m["scope"]) for m in miss}
     assert ("dnl", "mc") in names and ("dac_area", "-") in names
     assert not any(n == "dnl" and s != "mc" for n, s in names)
+    assert [s for n, s in names if n == "comp_offset_sigma"] == ["-"]   # no evaluation at all: one missing row
+    once = [_line(value=1.0, name="comp_offset_sigma", scope="-")]   # worst over its own bench's corners and MC
+    assert not [m for m in L.expected_system(cfg, once) if m["name"] == "comp_offset_sigma"]
     got2 = [g for g in got if g["scope"] != cfg.corners[0].name]
     assert ("dnl", cfg.corners[0].name) in {(m["name"], m["scope"]) for m in L.expected_system(cfg, got2)}
 

@@ -66,8 +66,9 @@ def system_lines(bd: Path, cfg) -> list[dict]:
 
 
 def expected_system(cfg, got: list[dict]) -> list[dict]:
-    """Each system line evaluated at least once, at every corner when its scope says corners (when its
-    evaluations are per corner), and in the Monte Carlo when its scope says mismatch."""
+    """Each system line evaluated at least once; when its evaluations are per corner, at every corner, and
+    in the Monte Carlo too when its scope says mismatch. (A line evaluated once, as the worst over the
+    corners and samples of its own bench, such as the comparator's offset sigma, has no per-corner rows.)"""
     out = []
     for name, spec in cfg.spec.items():
         scopes = {l["scope"] for l in got if l["name"] == name}
@@ -77,8 +78,8 @@ def expected_system(cfg, got: list[dict]) -> list[dict]:
         want = set()
         if "corners" in spec.scope and scopes & {c.name for c in cfg.corners}:
             want |= {c.name for c in cfg.corners}
-        if "mismatch" in spec.scope:
-            want.add("mc")
+            if "mismatch" in spec.scope:
+                want.add("mc")
         out += [missing("spec", name, s, f"{name} not evaluated at {s}") for s in sorted(want - scopes)]
     return out
 
