@@ -159,3 +159,28 @@ def test_ngspice_runs_single_threaded(tmp_path):
     from silt_array.sim import ngspice
     out = ngspice.run("* t\nV1 a 0 1\nR1 a 0 1k\n.control\necho NT $num_threads\nop\n.endc\n.end\n", tmp_path, "t")
     assert "NT 1" in out.splitlines()
+
+
+def test_stage_tables_read_what_the_run_wrote(tmp_path):
+    """A profile run's carry codes (sim_carries.json), the loop's convergence, a stage result that is absent."""
+    from silt_array.config import load
+    cfg = load(ROOT / "configs/sar10.yaml")
+    bad = {**SpecLine("codes_match", 0, "max", "conversions", "corners").evaluate(4), "corner": "tt_27C"}
+    power = {**cfg.spec["power_total"].evaluate(20.0), "corner": "tt_27C"}
+    (tmp_path / "sim_carries.json").write_text(json.dumps({"spec": [bad, power]}))
+    (tmp_path / "extract.json").write_text(json.dumps({"converged": False, "spec": []}))
+    got = {L.key(l): l for l in L.stage_table_lines(tmp_path, cfg)}
+    assert not got["sim.codes_match@tt_27C"]["pass"] and got["sim.codes_match@tt_27C"]["value"] == 4
+    assert "sim.power_total@tt_27C" not in got          # a system line belongs to the system table
+    assert not got["extract.converged@-"]["pass"]
+    assert got["sar.ran@-"]["source"].startswith("missing") and got["plants.ran@-"]["value"] is None
+    (tmp_path / "sim.json").write_text(json.dumps({"spec": [{**bad, "value": 0.0, "pass": True, "margin": 0.0}]}))
+    assert {L.key(l): l for l in L.stage_table_lines(tmp_path, cfg)}["sim.codes_match@tt_27C"]["pass"]
+
+
+def test_a_crashed_or_absent_stage_is_a_failing_line(tmp_path):
+    (tmp_path / "stages.json").write_text(json.dumps({"stages": {"tile": {"finished": True, "passed": False},
+                                                                 "sim": {"finished": False, "error": "boom"}}}))
+    got = {l["name"]: l for l in L.stage_run_lines(tmp_path, ["tile", "sim", "plants"])}
+    assert got["tile"]["pass"] and not got["sim"]["pass"] and not got["plants"]["pass"]
+    assert "boom" in got["sim"]["source"]

@@ -14,9 +14,10 @@ from pathlib import Path
 from ..cells.stage import CELLS, cell_spec
 from .sources import SIGNOFF, load_json
 
-# stage results whose non-system lines are their own table: (table, file, key holding the lines)
-STAGE_LINES = (("sar", "sar.json", "checks"), ("extract", "extract.json", "spec"),
-               ("sim", "sim_carries.json", "spec"), ("plants", "plants.json", "spec"))
+# stage results whose non-system lines are their own table: (table, files (the first that exists: a full sim
+# writes sim.json, a profile run its carry codes to sim_carries.json), key holding the lines)
+STAGE_LINES = (("sar", ("sar.json",), "checks"), ("extract", ("extract.json",), "spec"),
+               ("sim", ("sim.json", "sim_carries.json"), "spec"), ("plants", ("plants.json",), "spec"))
 
 
 def key(line: dict) -> str:
@@ -118,10 +119,11 @@ def layout_check_lines(bd: Path) -> list[dict]:
 
 def stage_table_lines(bd: Path, cfg) -> list[dict]:
     out = []
-    for table, rel, field in STAGE_LINES:
+    for table, rels, field in STAGE_LINES:
+        rel = next((r for r in rels if (bd / r).exists()), rels[-1])
         data = load_json(bd / rel)
         if not data:
-            out.append(missing(table, "ran", "-", rel))
+            out.append(missing(table, "ran", "-", " or ".join(rels)))
             continue
         out += [_line(table, l, l.get("corner") or "-", rel) for l in data.get(field, []) if l.get("name") not in cfg.spec]
         if table == "extract":
