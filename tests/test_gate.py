@@ -184,3 +184,9 @@ def test_a_crashed_or_absent_stage_is_a_failing_line(tmp_path):
     got = {l["name"]: l for l in L.stage_run_lines(tmp_path, ["tile", "sim", "plants"])}
     assert got["tile"]["pass"] and not got["sim"]["pass"] and not got["plants"]["pass"]
     assert "boom" in got["sim"]["source"]
+
+
+def test_printout_without_a_run_counts_the_listed_rows_as_unmet():
+    ul = _list([_row(1.0), _row(2.0, key="spec.dnl@ff_85C")])
+    text = U.table(U.listed_only(ul), {}, "t")
+    assert text.rstrip().endswith("2 unmet") and "failing the gate" not in text

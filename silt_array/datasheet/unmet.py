@@ -102,12 +102,12 @@ def table(verdicts: list[dict], brief: dict[str, str], title: str) -> str:
     shown = [v for v in verdicts if v["verdict"] != OK]
     out = [f"## {title}", "", "| line | value | limit | brief's figure | recorded | issue / reason | verdict |",
            "|---|---|---|---|---|---|---|"]
-    for v in sorted(shown, key=lambda v: (v["verdict"] == UNMET, v["key"])):
+    for v in sorted(shown, key=lambda v: (v["verdict"].startswith(UNMET), v["key"])):
         r = v["row"]
         name = v["key"].split("@")[0]
         out.append(f"| {v['key']} | {_fmt(v['value'])} {v.get('unit') or ''} | {_limit(v.get('kind'), v.get('limit'))} | "
                    f"{brief.get(name, '—')} | {_fmt(r.value) if r else '-'} | {r.issue if r else '-'} | {v['verdict']} |")
-    n = sum(v["verdict"] == UNMET for v in verdicts)
+    n = sum(v["verdict"].startswith(UNMET) for v in verdicts)
     bad = len(shown) - n
     out += ["", f"{n} unmet" + (f", {bad} failing the gate" if bad else "")]
     return "\n".join(out) + "\n"
