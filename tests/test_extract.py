@@ -145,3 +145,14 @@ def test_carry_transitions_from_stage_voltages_match_the_bisection():
     s = T.best_scale(_model_stages(d, cfg.n, carries), _model_stages(d1, cfg.n, carries), carries, cfg.n)
     fixed = replace(d, vref_lsb=d.vref_lsb * s, vcm=d.vcm * s)
     assert T.worst(T.carry_dnl(_model_stages(fixed, cfg.n, carries), carries, cfg.n)) < 0.05
+
+
+def test_carry_runs_split_evenly_over_the_workers():
+    """Every conversion once, in order, in parts of at most the chunk size whose count is a multiple of the
+    workers and whose sizes differ by at most one (but the last)."""
+    from silt_array.extract.transitions import split
+    for n in (1, 4, 20, 33, 124):
+        parts = split(list(range(n)), 16, 2)
+        assert [x for p in parts for x in p] == list(range(n))
+        assert max(map(len, parts)) <= 16 and max(map(len, parts[:-1] or parts)) - min(map(len, parts[:-1] or parts)) <= 1
+    assert [len(p) for p in split(list(range(20)), 16, 2)] == [10, 10]

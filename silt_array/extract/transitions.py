@@ -23,6 +23,8 @@ scale s of V_REF,LSB: the loop chooses the s with the smallest worst carry DNL a
 """
 from __future__ import annotations
 
+import math
+
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -201,12 +203,23 @@ def conversions(carries: list[int], n: int, vref_msb: float) -> list[tuple[int, 
     return [(k, p, (k - 2 ** (n - 1) + sgn * V_SPAN_LSB) * lsb) for k in carries for p in (k - 1, k) for sgn in (-1, 1)]
 
 
+WORKERS = 2     # ngspice runs at a time
+
+
+def split(items: list, chunk: int, workers: int) -> list[list]:
+    """Contiguous parts of at most `chunk` items, as many as a multiple of `workers` and of equal size (to
+    one item): the runs finish together instead of a short remainder idling a worker."""
+    n = workers * math.ceil(len(items) / (workers * chunk))
+    size = math.ceil(len(items) / n)
+    return [items[i:i + size] for i in range(0, len(items), size)]
+
+
 def measure(tech: Technology, s: Setup, corner: Corner, kw: dict, vref_lsb: float, carries: list[int],
             workdir: Path, chunk: int = 16) -> dict[tuple[int, int, float], list[float]]:
     """P - N per stage for every (carry, path, input) the carries need, at this V_REF,LSB (chunks of
     conversions per ngspice run, two runs at a time)."""
     convs = conversions(carries, s.n, s.vref_msb)
-    parts = [convs[i:i + chunk] for i in range(0, len(convs), chunk)]
+    parts = split(convs, chunk, WORKERS)
     tm = s.timing
 
     def one(j):
@@ -216,7 +229,7 @@ def measure(tech: Technology, s: Setup, corner: Corner, kw: dict, vref_lsb: floa
         return {key: [vals[f"d_{q}_{i}"] for i in range(s.n)] for q, key in enumerate(parts[j])}
 
     out: dict = {}
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=WORKERS) as ex:
         for r in ex.map(one, range(len(parts))):
             out.update(r)
     return out
