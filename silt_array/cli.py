@@ -21,6 +21,8 @@ STAGES = {
     "check": "silt_array.datasheet.check",
     "signoff": "silt_array.datasheet.signoff",   # every stage in order, then check (= `all`)
 }
+# what `signoff` runs, in order, before check; a profile run's sim runs its carry-code part (sim --only carries)
+SIGNOFF_ORDER = ("analyze", "cells", "sar", "tile", "verify", "extract", "sim", "plants", "datasheet")
 
 
 def _available(stage: str) -> bool:

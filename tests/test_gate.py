@@ -190,3 +190,14 @@ def test_printout_without_a_run_counts_the_listed_rows_as_unmet():
     ul = _list([_row(1.0), _row(2.0, key="spec.dnl@ff_85C")])
     text = U.table(U.listed_only(ul), {}, "t")
     assert text.rstrip().endswith("2 unmet") and "failing the gate" not in text
+
+
+def test_signoff_records_a_crashing_stage_and_goes_on(monkeypatch):
+    import argparse
+    from silt_array.config import load
+    from silt_array.datasheet import signoff
+    monkeypatch.setitem(signoff.STAGES, "boom", "silt_array.no_such_stage")
+    rec = signoff.run_stage(load(ROOT / "configs/sar10.yaml"), "boom", argparse.Namespace(), None)
+    assert rec["finished"] is False and rec["passed"] is False and "no_such_stage" in rec["error"]
+    assert signoff.stage_args("sim", argparse.Namespace(), "short").only == ["carries"]
+    assert signoff.stage_args("sim", argparse.Namespace(), None).only == []

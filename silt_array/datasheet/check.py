@@ -12,6 +12,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from ..analysis.linearity import sine_test, transition_dnl_inl
+from ..cli import SIGNOFF_ORDER
 from ..config import companion
 from ..report import write_stage
 from . import unmet
@@ -76,12 +77,11 @@ def run_planted(cfg, plants: dict[str, float]) -> bool:
 
 
 def run(cfg, args) -> bool:
-    from .signoff import ORDER
     plants = parse_plants(getattr(args, "plant", []) or [])
     if plants:
         return run_planted(cfg, plants)
     ul = unmet.load_list(companion(cfg, "unmet"), cfg.name)
-    verdicts = unmet.gate(collect_all(cfg.build_dir, cfg, list(ORDER)), ul)
+    verdicts = unmet.gate(collect_all(cfg.build_dir, cfg, list(SIGNOFF_ORDER)), ul)
     text = unmet.table(verdicts, figures(cfg), f"Unmet figures of {cfg.name} ({ul.path})")
     write_stage(cfg.build_dir, "check", {"list": str(ul.path), "pass": unmet.passed(verdicts),
                                           "verdicts": [{k: v for k, v in d.items() if k != "row"} for d in verdicts]},

@@ -13,10 +13,9 @@ import json
 import time
 import traceback
 
+from ..cli import SIGNOFF_ORDER, STAGES
 from ..report import atomic_write
-
-# (stage, arguments beyond the shared ones); sim runs its reduced carry-code part in a profile run
-ORDER = ("analyze", "cells", "sar", "tile", "verify", "extract", "sim", "plants", "datasheet")
+from . import check
 
 
 def stage_args(stage: str, args, profile: str | None) -> argparse.Namespace:
@@ -26,7 +25,6 @@ def stage_args(stage: str, args, profile: str | None) -> argparse.Namespace:
 
 
 def run_stage(cfg, stage: str, args, profile: str | None) -> dict:
-    from ..cli import STAGES
     t0 = time.monotonic()
     print(f"== silt-array {stage} {cfg.name}", flush=True)
     try:
@@ -41,11 +39,10 @@ def run_stage(cfg, stage: str, args, profile: str | None) -> dict:
 
 
 def run(cfg, args) -> bool:
-    from . import check
     profile = getattr(args, "profile", None)
     path = cfg.build_dir / "stages.json"
-    record = {"order": list(ORDER), "stages": {}}
-    for s in ORDER:
+    record = {"order": list(SIGNOFF_ORDER), "stages": {}}
+    for s in SIGNOFF_ORDER:
         record["stages"][s] = run_stage(cfg, s, args, profile)
         atomic_write(path, json.dumps(record, indent=1))
     return check.run(cfg, args)

@@ -9,10 +9,12 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # the test suite, then the short sign-off of sar10 (what CI runs: .ci/run)
 
-`make` takes about 5.5 h on a 2-core machine, almost all of it the sim stage's transistor-level conversions
-(97 codes at six corners plus noise, ideal-comparator and Monte Carlo runs); a run that is stopped resumes
-from its finished chunks. The comparator's cells stage alone takes about 75 min here (offset Monte Carlo with
-the trim calibration of every sample at six corners). `make test` takes about 20 min.
+`make test` (what `.ci/run` runs) measured on a clean clone held to 2 cores (`taskset -c 0,1`): the suite
+14.6 min, `make signoff-short` SIGNOFF_MIN min, `.ci/run` in all TOTAL_MIN min. `make` ran about 5.5 h on a 2-core machine,
+almost all of it the sim stage's transistor-level conversions (97 codes at six corners plus noise,
+ideal-comparator and Monte Carlo runs), measured before every ngspice run was made single-threaded (its OpenMP
+default of two threads per process stalled several processes sharing two cores: three sampling-switch runs
+took over 200 s each against 34–51 s single-threaded); a run that is stopped resumes from its finished chunks.
 
 Other targets: `make signoff-short` (CI's sign-off, below), `make signoff-reduced` (six corners, the sim's
 carry codes: what `docs/datasheets/sar10.md` is generated from), `make release` (refuses while the unmet list
