@@ -33,9 +33,10 @@ mc: $(STAMP)
 	silt-array analyze $(CONFIG) --mc-runs $(RUNS)
 	silt-array extract $(CONFIG) --mc-runs $(RUNS)
 
-# every stage at the six corners but the full transistor-level sim (~5 h): its reduced carry-code set instead
-# (profile reduced); what docs/datasheets/sar10.md is generated from (about 2.5 h here). Its gate fails while
-# the config misses its table: the unmet list holds CI's run only.
+# every stage at the six corners and full counts but the full transistor-level sim: its carry-code set instead
+# (profile reduced); what docs/datasheets/sar10.md is generated from (90 min with JOBS=6 on 6 cores here: the
+# comparator's cells run 53 min, the loop's 31 transistor-level carries 32 min). Its gate fails while the
+# config misses its table: the unmet list holds CI's run only.
 signoff-reduced: $(STAMP)
 	silt-array signoff $(CONFIG) --profile reduced --jobs $(JOBS)
 
