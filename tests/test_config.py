@@ -38,3 +38,29 @@ def test_cli_reports_bad_config_without_traceback():
                        capture_output=True, text=True)
     assert p.returncode == 2
     assert "eq. 3.1" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_profile_short_merges_onto_the_config(tmp_path, monkeypatch):
+    """`--profile short`: three corner pairs, 10 MC runs, its own name and build folder; limits and cells are the
+    base file's; the merged file every worker re-reads is written there."""
+    monkeypatch.chdir(tmp_path)
+    base = load(ROOT / "configs/sar10.yaml")
+    cfg = load(ROOT / "configs/sar10.yaml", "short")
+    assert [c.name for c in cfg.corners] == ["tt_27C", "ss_m40C", "ff_85C"]
+    assert cfg.mc_runs_ci == 10 and cfg.name == "sar10_short" and cfg.build_dir.name == "sar10_short"
+    assert cfg.spec == base.spec
+    assert Path(cfg.path) == Path("build/sar10_short/config.yaml") and (tmp_path / cfg.path).exists()
+    merged = yaml.safe_load(Path(cfg.path).read_text())
+    assert "profiles" not in merged and merged["cells"]["comparator"]["params"] == GOOD["cells"]["comparator"]["params"]
+    with pytest.raises(ConfigError, match="no profile 'nosuch'"):
+        load(ROOT / "configs/sar10.yaml", "nosuch")
+
+
+def test_corner_pairs_are_checked():
+    raw = yaml.safe_load((ROOT / "configs/sar10.yaml").read_text())
+    raw["corners"] = {"pairs": [["tt", 27], ["xx", 85]]}
+    with pytest.raises(ConfigError, match="unknown corner"):
+        parse(raw)
+    raw["corners"] = {"pairs": [["tt", "warm"]]}
+    with pytest.raises(ConfigError, match="pairs"):
+        parse(raw)
