@@ -9,8 +9,8 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # the test suite, then the short sign-off of sar10 (what CI runs: .ci/run)
 
-`make test` (what `.ci/run` runs) measured on a clean clone held to 2 cores (`taskset -c 0,1`): the suite
-14.6 min, `make signoff-short` 32 min (cells 11, extract 10, sim 8), `.ci/run` in all 47 min (at 1bda38a; the extraction loop's carry runs are split evenly since). `make` ran about 5.5 h on a 2-core machine,
+`make test` (what `.ci/run` runs) measured on a clean clone held to 2 cores (`taskset -c 0,1`, at b997b36): the
+suite 10.3 min, `make signoff-short` 31 min (cells 14, extraction loop 7, sim 7), `.ci/run` in all 42 min. `make` ran about 5.5 h on a 2-core machine,
 almost all of it the sim stage's transistor-level conversions (97 codes at six corners plus noise,
 ideal-comparator and Monte Carlo runs), measured before every ngspice run was made single-threaded (its OpenMP
 default of two threads per process stalled several processes sharing two cores: three sampling-switch runs
