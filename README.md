@@ -9,8 +9,9 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # the test suite, then the short sign-off of sar10 (what CI runs: .ci/run)
 
-`make test` (what `.ci/run` runs) measured on a clean clone held to 2 cores (`taskset -c 0,1`, at b997b36): the
-suite 10.3 min, `make signoff-short` 31 min (cells 14, extraction loop 7, sim 7), `.ci/run` in all 42 min. `make` ran about 5.5 h on a 2-core machine,
+`make test` (what `.ci/run` runs) measured on clean clones held to 2 cores (`taskset -c 0,1`), two runs
+(b997b36, 4d0125f): the suite 10.3 min, `make signoff-short` 31–34 min (cells 13–14, extraction loop 7–7.5,
+sim 7–10), `.ci/run` in all 42–44.5 min. `make` ran about 5.5 h on a 2-core machine,
 almost all of it the sim stage's transistor-level conversions (97 codes at six corners plus noise,
 ideal-comparator and Monte Carlo runs), measured before every ngspice run was made single-threaded (its OpenMP
 default of two threads per process stalled several processes sharing two cores: three sampling-switch runs
