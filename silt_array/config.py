@@ -36,6 +36,20 @@ class SpecLine:
                 "unit": self.unit, "pass": bool(margin >= 0), "margin": float(margin)}
 
 
+def reasoned_lines(table: dict | None, where: str, scope: str) -> dict[str, SpecLine]:
+    """A block's own spec lines ({name: {limit, kind, unit, reason}}, as under `cells.<cell>.spec` and
+    `sar.spec`); a missing field or an unknown kind is a ConfigError naming the line."""
+    out = {}
+    for name, line in (table or {}).items():
+        w = f"{where}.{name}"
+        if not isinstance(line, dict) or any(k not in line for k in ("limit", "kind", "unit", "reason")):
+            raise ConfigError(f"{w}: needs limit, kind, unit and reason")
+        if line["kind"] not in SPEC_KINDS:
+            raise ConfigError(f"{w}: kind must be one of {SPEC_KINDS}")
+        out[name] = SpecLine(name, float(line["limit"]), line["kind"], str(line["unit"]), scope)
+    return out
+
+
 @dataclass(frozen=True)
 class UnitCap:
     w_um: float

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import yaml
 
-from ..config import SPEC_KINDS, ConfigError, SpecLine
+from ..config import SpecLine, reasoned_lines
 from ..report import _jsonable, atomic_write, spec_table_md, write_stage
 from ..tech import load as load_tech
 
@@ -29,15 +29,7 @@ def cell_config(cfg, cell: str) -> dict:
 
 def cell_spec(cfg, cell: str) -> dict[str, SpecLine]:
     """Spec lines under `cells: <cell>: spec:` ({limit, kind, unit, reason}); a missing field is a ConfigError."""
-    out = {}
-    for name, line in (cell_config(cfg, cell).get("spec") or {}).items():
-        where = f"{cfg.path}: cells.{cell}.spec.{name}"
-        if not isinstance(line, dict) or any(k not in line for k in ("limit", "kind", "unit", "reason")):
-            raise ConfigError(f"{where}: needs limit, kind, unit and reason")
-        if line["kind"] not in SPEC_KINDS:
-            raise ConfigError(f"{where}: kind must be one of {SPEC_KINDS}")
-        out[name] = SpecLine(name, float(line["limit"]), line["kind"], str(line["unit"]), "cell")
-    return out
+    return reasoned_lines(cell_config(cfg, cell).get("spec"), f"{cfg.path}: cells.{cell}.spec", "cell")
 
 
 def _one(tech, cfg, cell: str, outdir: Path) -> dict:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import yaml
 
-from ..config import SPEC_KINDS, Config, ConfigError, SpecLine
+from ..config import Config, ConfigError, SpecLine, reasoned_lines
 from ..report import spec_table_md, write_stage
 from ..tech import load as load_tech
 from . import cells, icarus, power, spice
@@ -46,16 +46,8 @@ def sar_config(cfg: Config) -> SarConfig:
         raise ConfigError(f"{cfg.path}: sar: missing field {e}") from None
     except (TypeError, ValueError) as e:
         raise ConfigError(f"{cfg.path}: sar: a timing field is not a number ({e})") from None
-    spec, reasons = {}, {}
-    for name, line in (raw.get("spec") or {}).items():
-        where = f"{cfg.path}: sar.spec.{name}"
-        if not isinstance(line, dict) or any(k not in line for k in ("limit", "kind", "unit", "reason")):
-            raise ConfigError(f"{where}: needs limit, kind, unit and reason")
-        if line["kind"] not in SPEC_KINDS:
-            raise ConfigError(f"{where}: kind must be one of {SPEC_KINDS}")
-        spec[name] = SpecLine(name, float(line["limit"]), line["kind"], str(line["unit"]), "corners")
-        reasons[name] = str(line["reason"])
-    return SarConfig(**vals, spec=spec, reasons=reasons)
+    spec = reasoned_lines(raw.get("spec"), f"{cfg.path}: sar.spec", "corners")
+    return SarConfig(**vals, spec=spec, reasons={n: str(raw["spec"][n]["reason"]) for n in spec})
 
 
 def liberty_lines(corners, vdd: float, sc: SarConfig, lib_corner: dict[str, str] | None = None) -> list[dict]:
