@@ -2,17 +2,21 @@
 CONFIG ?= configs/sar10.yaml
 RUNS ?= 1000
 JOBS ?= 2
-PY ?= python3
-STAMP := build/.installed
+# the package and its Python dependencies live in a venv inside the clone, never in the machine's interpreter
+VENV ?= .venv
+PY := $(VENV)/bin/python
+SILT := $(VENV)/bin/silt-array
+STAMP := $(VENV)/.installed
 
 .PHONY: all install test test-fast mc signoff-short signoff-reduced release clean
 
 all: $(STAMP)
-	silt-array all $(CONFIG)
+	$(SILT) all $(CONFIG)
 
 $(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
 	$(PY) -m pip install -q -e '.[test]'
-	mkdir -p build && touch $@
+	touch $@
 
 install: $(STAMP)
 
@@ -24,21 +28,21 @@ test: $(STAMP)
 # $(JOBS) parallel simulator processes; ends in the gate against configs/<name>.unmet.yaml
 signoff-short: $(STAMP)
 	rm -rf build/$(basename $(notdir $(CONFIG)))_short
-	silt-array signoff $(CONFIG) --profile short --jobs $(JOBS)
+	$(SILT) signoff $(CONFIG) --profile short --jobs $(JOBS)
 
 test-fast: $(STAMP)
 	$(PY) -m pytest -q -m "not slow" tests
 
 mc: $(STAMP)
-	silt-array analyze $(CONFIG) --mc-runs $(RUNS)
-	silt-array extract $(CONFIG) --mc-runs $(RUNS)
+	$(SILT) analyze $(CONFIG) --mc-runs $(RUNS)
+	$(SILT) extract $(CONFIG) --mc-runs $(RUNS)
 
 # every stage at the six corners and full counts but the full transistor-level sim: its carry-code set instead
 # (profile reduced); what docs/datasheets/sar10.md is generated from (90 min with JOBS=6 on 6 cores here: the
 # comparator's cells run 53 min, the loop's 31 transistor-level carries 32 min). Its gate fails while the
 # config misses its table: the unmet list holds CI's run only.
 signoff-reduced: $(STAMP)
-	silt-array signoff $(CONFIG) --profile reduced --jobs $(JOBS)
+	$(SILT) signoff $(CONFIG) --profile reduced --jobs $(JOBS)
 
 # refuses while the unmet list or the list of figures without a cross-check holds a row
 release: $(STAMP)
