@@ -1,6 +1,6 @@
 # silt-array: `make` builds the default configuration end to end, `make test` runs the suite.
 CONFIG ?= configs/sar10.yaml
-RUNS ?= 1000
+RUNS ?= 30
 JOBS ?= 2
 # the package and its Python dependencies live in a venv inside the clone, never in the machine's interpreter
 VENV ?= .venv
@@ -33,8 +33,12 @@ signoff-short: $(STAMP)
 test-fast: $(STAMP)
 	$(PY) -m pytest -q -m "not slow" tests
 
+# fixed-seed Monte Carlo of RUNS runs (the requirements' 30 by default, more with RUNS=N): the behavioural model,
+# the comparator's transistor-level offset (raw and trimmed, every corner), then the extracted capacitor weights
+# with the comparator's measured offset and noise (needs the tile stage's views: after `make`)
 mc: $(STAMP)
 	$(SILT) analyze $(CONFIG) --mc-runs $(RUNS)
+	$(SILT) cells $(CONFIG) --only comparator --mc-runs $(RUNS)
 	$(SILT) extract $(CONFIG) --mc-runs $(RUNS)
 
 # every stage at the six corners and full counts but the full transistor-level sim: its carry-code set instead

@@ -130,6 +130,23 @@ def test_system_readers_use_the_trimmed_residual(cfg, tmp_path, monkeypatch):
     assert offset_sigma_v(c, "tt")[0] == pytest.approx(0.1e-3)
 
 
+def test_mc_runs_reach_the_comparator_offset_bench_only(cfg, tmp_path, monkeypatch):
+    """`silt-array cells --mc-runs N` (make mc) sets the comparator's offset Monte Carlo to N runs; a cell without a
+    Monte Carlo is characterised as before; without the option the comparator keeps the configuration's count."""
+    import argparse
+    from silt_array.cells import comparator, mim_unit, stage
+    seen = {}
+    monkeypatch.setattr(comparator, "characterise",
+                        lambda tech, c, out, mc_runs=None: seen.setdefault("comparator", []).append(
+                            comparator.bench_setup(c, {}, mc_runs).mc_runs) or {"cell": "comparator", "pass": True})
+    monkeypatch.setattr(mim_unit, "characterise",
+                        lambda tech, c, out: seen.setdefault("mim_unit", []).append(None) or {"cell": "mim_unit", "pass": True})
+    monkeypatch.chdir(tmp_path)
+    for runs in (31, None):
+        assert stage.run(cfg, argparse.Namespace(only=["comparator", "mim_unit"], mc_runs=runs))
+    assert seen == {"comparator": [31, cfg.mc_runs_ci], "mim_unit": [None, None]}
+
+
 @pytest.mark.slow
 def test_trnoise_sizing_matches_noise_analysis(tech, tmp_path):
     """The density -> trnoise amplitude rule (bench_comparator.trnoise_amplitude on the white floor of the

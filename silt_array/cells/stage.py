@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import importlib
 import importlib.util
+import inspect
 import json
 import traceback
 from pathlib import Path
@@ -32,7 +33,7 @@ def cell_spec(cfg, cell: str) -> dict[str, SpecLine]:
     return reasoned_lines(cell_config(cfg, cell).get("spec"), f"{cfg.path}: cells.{cell}.spec", "cell")
 
 
-def _one(tech, cfg, cell: str, outdir: Path) -> dict:
+def _one(tech, cfg, cell: str, outdir: Path, mc_runs: int | None = None) -> dict:
     if importlib.util.find_spec(f"silt_array.cells.{cell}") is None:
         return {"cell": cell, "status": "not implemented", "pass": False}
     try:
@@ -41,8 +42,10 @@ def _one(tech, cfg, cell: str, outdir: Path) -> dict:
         return {"cell": cell, "status": "error", "error": traceback.format_exc(), "pass": False}
     if not hasattr(mod, "characterise"):
         return {"cell": cell, "status": "not implemented (no characterise())", "pass": False}
+    # a cell with a mismatch Monte Carlo (the comparator's offset) takes --mc-runs; the others have none
+    kw = {"mc_runs": mc_runs} if mc_runs and "mc_runs" in inspect.signature(mod.characterise).parameters else {}
     try:
-        res = mod.characterise(tech, cfg, outdir)
+        res = mod.characterise(tech, cfg, outdir, **kw)
     except Exception:  # a crashing cell is a failed cell; the others still run
         return {"cell": cell, "status": "error", "error": traceback.format_exc(), "pass": False}
     return {"status": "ran", **res}
@@ -75,7 +78,7 @@ def run(cfg, args) -> bool:
     results = []
     for cell in only or CELLS:
         print(f"-- {cell}", flush=True)
-        r = _one(tech, cfg, cell, outdir)
+        r = _one(tech, cfg, cell, outdir, getattr(args, "mc_runs", None))
         atomic_write(outdir / f"{cell}.json", json.dumps(_jsonable(r), indent=1))
         print(f"-- {cell}: {r['status']}, {'PASS' if r['pass'] else 'FAIL'}", flush=True)
         results.append(r)

@@ -9,6 +9,11 @@ re-solves C_u,cs and V_REF,LSB from the extracted comparator-input parasitic (th
     make          # installs the package and builds configs/sar10.yaml end to end (all stages below)
     make test     # the test suite, then the short sign-off of sar10 (what CI runs: .ci/run)
 
+Both install the package with its Python dependencies into `.venv/` inside the clone (`make install`), never
+into the machine's interpreter: a second clone on the same machine cannot re-point the first. The EDA tools
+(ngspice, Magic, Netgen, KLayout, Icarus, Yosys, OpenVAF, OpenROAD) and the sky130A kit are used where the
+machine has them; `.ci/run` checks each and installs a missing Debian-packaged one.
+
 `make test` (what `.ci/run` runs) measured on clean clones held to 2 cores (`taskset -c 0,1`), two runs
 (b997b36, 4d0125f): the suite 10.3 min, `make signoff-short` 31–34 min (cells 13–14, extraction loop 7–7.5,
 sim 7–10), `.ci/run` in all 42–44.5 min. `make` ran about 5.5 h on a 2-core machine,
@@ -19,8 +24,9 @@ took over 200 s each against 34–51 s single-threaded); a run that is stopped r
 
 Other targets: `make signoff-short` (CI's sign-off, below), `make signoff-reduced` (six corners, the sim's
 carry codes: what `docs/datasheets/sar10.md` is generated from), `make release` (refuses while the unmet list
-or the list of figures without a cross-check holds a row), `make mc RUNS=N` (longer Monte Carlo: analysis and
-extracted weights), `make clean`.
+or the list of figures without a cross-check holds a row), `make mc RUNS=N` (fixed-seed Monte Carlo of N runs, 30 by
+default: the behavioural model, the comparator's transistor-level offset at every corner, the extracted capacitor
+weights with the measured comparator offset; after `make`), `make clean`.
 
 ## Sign-off and the unmet list
 
