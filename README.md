@@ -42,7 +42,7 @@ verdict of every layout, the layout check, controller, loop convergence, convers
 each stage having finished — against its limit and against `configs/sar10.unmet.yaml`, the one list of
 unmet figures. The gate fails when a line outside the list fails or is missing, when a listed line passes
 (take it off), and when a listed value gets worse than recorded beyond the list's tolerance. CI prints the
-list with the brief's figure (`configs/sar10.brief.yaml`) beside each limit, and the figures that have no
+list with the requirements' figure (`configs/sar10.brief.yaml`) beside each limit, and the figures that have no
 independent cross-check yet, at the end of every run.
 Everything generated goes to `build/<config>/` (git-ignored). Tools used where they lie: ngspice,
 Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_ROOT`.
