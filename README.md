@@ -14,9 +14,11 @@ into the machine's interpreter: a second clone on the same machine cannot re-poi
 (ngspice, Magic, Netgen, KLayout, Icarus, Yosys, OpenVAF, OpenROAD) and the sky130A kit are used where the
 machine has them; `.ci/run` checks each and installs a missing Debian-packaged one.
 
-`make test` (what `.ci/run` runs) measured on clean clones held to 2 cores (`taskset -c 0,1`), two runs
-(b997b36, 4d0125f): the suite 10.3 min, `make signoff-short` 31–34 min (cells 13–14, extraction loop 7–7.5,
-sim 7–10), `.ci/run` in all 42–44.5 min. `make` ran about 5.5 h on a 2-core machine,
+`.ci/run` (install, then `make test`) measured on clean clones held to 2 cores (`taskset -c 0,1`) at f8f709b:
+48.8 min on an otherwise idle machine (the suite 13.3 min, `make signoff-short` 34.1 min: cells 14.9 (the
+comparator 11.5), extraction loop 7.6, sim 9.5); 61.5 min at cb76de7 with other work on the machine's
+remaining cores (suite 13.6, cells 16.7, extraction loop 13.6, sim 13.2). Earlier runs (b997b36, 4d0125f):
+42–44.5 min. `make` ran about 5.5 h on a 2-core machine,
 almost all of it the sim stage's transistor-level conversions (97 codes at six corners plus noise,
 ideal-comparator and Monte Carlo runs), measured before every ngspice run was made single-threaded (its OpenMP
 default of two threads per process stalled several processes sharing two cores: three sampling-switch runs
