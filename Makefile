@@ -35,11 +35,12 @@ test-fast: $(STAMP)
 
 # fixed-seed Monte Carlo of RUNS runs (the requirements' 30 by default, more with RUNS=N): the behavioural model,
 # the comparator's transistor-level offset (raw and trimmed, every corner), then the extracted capacitor weights
-# with the comparator's measured offset and noise (needs the tile stage's views: after `make`)
+# with the comparator's measured offset and noise. Each step runs to its end even when an earlier one fails a
+# line (the comparator fails lines of its own that are not Monte Carlo figures); any failing step fails the target.
 mc: $(STAMP)
-	$(SILT) analyze $(CONFIG) --mc-runs $(RUNS)
-	$(SILT) cells $(CONFIG) --only comparator --mc-runs $(RUNS)
-	$(SILT) extract $(CONFIG) --mc-runs $(RUNS)
+	rc=0; $(SILT) analyze $(CONFIG) --mc-runs $(RUNS) || rc=1; \
+	$(SILT) cells $(CONFIG) --only comparator --mc-runs $(RUNS) || rc=1; \
+	$(SILT) extract $(CONFIG) --mc-runs $(RUNS) || rc=1; exit $$rc
 
 # every stage at the six corners and full counts but the full transistor-level sim: its carry-code set instead
 # (profile reduced); what docs/datasheets/sar10.md is generated from (90 min with JOBS=6 on 6 cores here: the
