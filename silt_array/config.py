@@ -225,6 +225,6 @@ def source_path(cfg: Config) -> Path:
 
 
 def companion(cfg: Config, kind: str) -> Path:
-    """configs/<base>.<kind>.yaml beside the base configuration (kind: brief, unmet)."""
+    """configs/<base>.<kind>.yaml beside the base configuration (kind: requirements, unmet)."""
     base = source_path(cfg)
     return base.with_name(f"{base.stem}.{kind}.yaml")

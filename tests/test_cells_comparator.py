@@ -85,12 +85,13 @@ def test_probit_fit_recovers_sigma():
     assert abs(sigma - 3e-4) < 4 * se and abs(mu - 1e-4) < 3e-5
 
 
-def _fake_bench(raw_v: float, trimmed_v: float) -> dict:
-    """A bench result with every field evaluate() reads: offset MC raw/trimmed sigma as given, the rest inside."""
+def _fake_bench(raw_v: float, trimmed_v: float, noise_v: float = 0.1e-3) -> dict:
+    """A bench result with every field evaluate() reads: offset MC raw/trimmed sigma and noise as given, the rest
+    inside."""
     dec = {"t_dec_s": 10e-9, "correct": True, "energy_j": 400e-15, "kick_diff_end_v": 0.0}
     corner = {"offset_mc": {"sigma_v": trimmed_v, "raw_sigma_v": raw_v},
               "trim": {"range_hi_v": 4 * raw_v, "range_lo_v": -4 * raw_v},
-              "noise": {"sigma_v": 0.1e-3},
+              "noise": {"sigma_v": noise_v},
               "decision": {f"{cm:g}": {"t_dec_s": 10e-9, "correct": True,
                                        "pos": dict(dec), "neg": dict(dec)} for cm in B.BenchSetup.cms}}
     return {"corners": {"tt_27C": corner}}
@@ -98,8 +99,8 @@ def _fake_bench(raw_v: float, trimmed_v: float) -> dict:
 
 @pytest.mark.parametrize("raw_mv,trimmed_mv,raw_ok,trimmed_ok", [
     (1.99, 0.249, True, True), (2.01, 0.249, False, True), (1.99, 0.251, True, False)])
-def test_offset_lines_raw_against_brief_trimmed_against_cell_line(cfg, raw_mv, trimmed_mv, raw_ok, trimmed_ok):
-    """comp_offset_sigma (the brief's 2 mV) evaluates the raw Monte Carlo sigma, offset_residual_sigma (0.25 mV)
+def test_offset_lines_raw_against_the_row_trimmed_against_cell_line(cfg, raw_mv, trimmed_mv, raw_ok, trimmed_ok):
+    """comp_offset_sigma (the required 2 mV) evaluates the raw Monte Carlo sigma, offset_residual_sigma (0.25 mV)
     the trimmed residual: each line fails just past its limit and passes just inside, independently."""
     s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n)
     lines = {l["name"]: l for l in evaluate(cfg, {}, s, _fake_bench(raw_mv * 1e-3, trimmed_mv * 1e-3))}
@@ -107,6 +108,19 @@ def test_offset_lines_raw_against_brief_trimmed_against_cell_line(cfg, raw_mv, t
     assert lines["comp_offset_sigma"]["pass"] is raw_ok
     assert lines["offset_residual_sigma"]["value"] == pytest.approx(trimmed_mv)
     assert lines["offset_residual_sigma"]["pass"] is trimmed_ok
+
+
+@pytest.mark.parametrize("noise_lsb,row_ok,budget_ok", [
+    (0.2 * (1 - 1e-6), True, True), (0.2 * (1 + 1e-6), True, False), (0.3 * (1 + 1e-6), False, False),
+    (0.3 * (1 - 1e-6), True, False)])
+def test_noise_against_the_row_and_its_derived_budget(cfg, noise_lsb, row_ok, budget_ok):
+    """The measured noise is held against the table's row comp_noise_rms (the required 0.3 LSB) and the
+    comparator's derived budget noise_budget_rms (0.2 LSB): each fails just past its own limit."""
+    s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n)
+    lines = {l["name"]: l for l in evaluate(cfg, {}, s, _fake_bench(1e-3, 0.1e-3, noise_lsb * s.lsb))}
+    assert (lines["comp_noise_rms"]["limit"], lines["noise_budget_rms"]["limit"]) == (0.3, 0.2)
+    assert lines["comp_noise_rms"]["value"] == lines["noise_budget_rms"]["value"] == pytest.approx(noise_lsb)
+    assert (lines["comp_noise_rms"]["pass"], lines["noise_budget_rms"]["pass"]) == (row_ok, budget_ok)
 
 
 def test_system_readers_use_the_trimmed_residual(cfg, tmp_path, monkeypatch):
@@ -216,7 +230,7 @@ def test_offset_mc_trim_residual(tech, cfg, tmp_path):
 
 @pytest.mark.slow
 def test_offset_mc_flags_undersized_pair(tech, cfg, tmp_path):
-    """Schematic offset MC (8 runs, tt 27 C): the sized pair's raw sigma stays inside the brief's 2 mV (the spec
+    """Schematic offset MC (8 runs, tt 27 C): the sized pair's raw sigma stays inside the required 2 mV (the spec
     line comp_offset_sigma, held on the raw sigma), a pair of 1/17 of the gate area does not."""
     s = B.BenchSetup(vdd=cfg.vdd, lsb=2 * cfg.vref_msb / 2 ** cfg.n, mc_runs=8, mc_seed=cfg.mc_seed)
     def raw_sigma(tag, p):

@@ -91,11 +91,51 @@ def test_gate_flags_a_listed_line_the_run_did_not_evaluate():
     assert U.passed(U.gate([_line(value=1.05)], _list([_row(1.0)])))
 
 
-def test_table_prints_brief_figure_and_count():
+def test_table_prints_the_required_figure_and_count():
     v = U.gate([_line(value=1.05)], _list([_row(1.0)]))
     text = U.table(v, {"spec.dnl": "DNL within ±0.5 LSB"}, "t")
     assert text.rstrip().endswith("1 unmet")
+    assert "| line | value | limit | required |" in text
     assert "| spec.dnl@tt_27C | 1.05 LSB | ≤ 0.5 | DNL within ±0.5 LSB | 1 | #19 | unmet |" in text
+
+
+REQ_ROWS = {"spec.dnl": "DNL within ±0.5 LSB", "spec.enob": "ENOB of at least 9.0", "spec.dac_area": "DAC area"}
+LIMITS = {"spec.dnl": SpecLine("dnl", 0.5, "absmax", "LSB", "corners"),
+          "spec.enob": SpecLine("enob", 9.0, "min", "bit", "corners")}
+
+
+def _req_rows(verdicts) -> dict[str, list[str]]:
+    text = U.requirements_table(verdicts, REQ_ROWS, LIMITS, "t")
+    return {r.split("|")[1].strip(): [c.strip() for c in r.split("|")[2:-1]]
+            for r in text.splitlines() if r.startswith("| spec.")}
+
+
+@pytest.mark.parametrize("past", (0.5 + EPS, -0.5 - EPS))
+def test_requirements_table_every_row_one_corner_just_past(past):
+    """Every row is printed, met or not; one corner just past its limit (either sign) while the others pass
+    makes the row unmet with that corner's value as the worst; just inside, the row is met."""
+    def run(bad):
+        lines = [_line("absmax", 0.1, scope="ss_m40C"), _line("absmax", bad, scope="ff_85C"),
+                 _line("absmax", -0.2, scope="tt_27C"), _line("min", 9.3, 9.0, name="enob", scope="tt_27C")]
+        return _req_rows(U.gate(lines, _list([])))
+    rows = run(past)
+    assert set(rows) == set(REQ_ROWS)
+    assert rows["spec.dnl"] == ["DNL within ±0.5 LSB", "abs ≤ 0.5 LSB", f"{past:.4g} LSB", "ff_85C", "3",
+                                "unmet (1 of 3 fail)"]
+    assert rows["spec.enob"][2:] == ["9.3 LSB", "tt_27C", "1", "met"]
+    assert rows["spec.dac_area"][1:] == ["missing from the table", "-", "-", "0", "not evaluated"]
+    inside = run(0.5 - EPS if past > 0 else -0.5 + EPS)["spec.dnl"]
+    assert inside[3:] == ["ff_85C", "3", "met"]
+
+
+def test_requirements_table_worst_is_the_smallest_margin_for_min_lines():
+    """A min line's worst is its lowest value (min taken for max would print the highest)."""
+    lines = [_line("min", v, 9.0, name="enob", scope=s) for v, s in ((9.4, "tt_27C"), (9.0 - EPS, "ff_85C"),
+                                                                     (9.2, "ss_m40C"))]
+    row = _req_rows(U.gate(lines, _list([])))["spec.enob"]
+    assert row[3:] == ["ff_85C", "3", "unmet (1 of 3 fail)"]
+    lines[1] = _line("min", 9.0 + EPS, 9.0, name="enob", scope="ff_85C")
+    assert _req_rows(U.gate(lines, _list([])))["spec.enob"][3:] == ["ff_85C", "3", "met"]
 
 
 def test_expected_system_lines_at_every_corner_and_in_the_monte_carlo():

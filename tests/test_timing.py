@@ -1,12 +1,14 @@
 """Conversion timing and corners against the specification (no ngspice).
 
-- t_sample + n t_bit = 1/fs (the brief's 1 MS/s), the comparator bench's slot and evaluation window are the
+- t_sample + n t_bit = 1/fs (the required 1 MS/s), the comparator bench's slot and evaluation window are the
   controller's, the switch benches' settling window (read from their decks and from the reasons of their lines)
-  is clk high minus the logic share, the decision limit fits the evaluation window (silt_array/brief.py
+  is clk high minus the logic share, the decision limit fits the evaluation window (silt_array/requirements.py
   timing_problems);
 - every sign-off corner's SPICE section exists in the model library;
 - the Liberty pairing of the SAR stage (silt_array/sar/stage.py liberty_lines) flags a wrong voltage or
-  temperature.
+  temperature;
+- every sign-off corner's pairs (silt_array/pairs.py: SPICE section, cap/res corner, extraction style,
+  temperature, supply, Liberty) equal the specification's values (configs/sar10.yaml corner_pairs).
 Each comparison has a just-past case that fails and a just-inside case that passes."""
 from __future__ import annotations
 
@@ -17,10 +19,11 @@ from pathlib import Path
 import pytest
 import yaml
 
-from silt_array import brief as B
+from silt_array import requirements as R
 from silt_array.cells import bench_comparator
 from silt_array.cells.comparator import bench_setup
-from silt_array.config import load
+from silt_array import pairs as P
+from silt_array.config import ConfigError, load
 from silt_array.sar import cells as sar_cells
 from silt_array.sar import stage as sar_stage
 from silt_array.tech import Corner, load as load_tech
@@ -28,7 +31,7 @@ from silt_array.tech import Corner, load as load_tech
 ROOT = Path(__file__).resolve().parents[1]
 CFG_PATH = ROOT / "configs" / "sar10.yaml"
 RAW = yaml.safe_load(CFG_PATH.read_text())
-BRIEF = B.load(ROOT / "configs" / "sar10.brief.yaml")
+REQ = R.load(ROOT / "configs" / "sar10.requirements.yaml")
 PKG = ROOT / "silt_array" / "cells"
 
 
@@ -92,9 +95,9 @@ def windows(raw: dict) -> dict[str, float]:
 # ------------------------------------------------------------------------------------------ conversion timing
 def test_timing_of_the_config(cfg):
     s = bench_setup(cfg, RAW["cells"]["comparator"]["bench"])
-    assert B.timing_problems(RAW, windows(RAW), s.t_budget_s) == []
+    assert R.timing_problems(RAW, windows(RAW), s.t_budget_s) == []
     sc = sar_stage.sar_config(cfg)
-    assert cfg.t_sample_s + cfg.n * sc.t_bit_s == pytest.approx(1 / float(BRIEF["conditions"]["resolution"]["fs_hz"]))
+    assert cfg.t_sample_s + cfg.n * sc.t_bit_s == pytest.approx(1 / float(REQ["conditions"]["resolution"]["fs_hz"]))
     assert list(deck_windows().values()) == pytest.approx([40e-9] * 4)
 
 
@@ -119,7 +122,7 @@ def _bench(**kw):
 ])
 def test_timing_fault_fails(edit, key):
     raw = edited(edit)
-    probs = B.timing_problems(raw, windows(raw), 20e-9)
+    probs = R.timing_problems(raw, windows(raw), 20e-9)
     assert any(key in p for p in probs), probs
 
 
@@ -132,14 +135,14 @@ def test_timing_fault_fails(edit, key):
 def test_timing_just_inside_passes(edit):
     raw = edited(edit)
     budget = raw["cells"]["comparator"]["spec"]["t_decision_ns"]["limit"] * 1e-9
-    assert B.timing_problems(raw, windows(raw), budget) == []
+    assert R.timing_problems(raw, windows(raw), budget) == []
 
 
 def test_settling_window_fault():
     w = windows(RAW)
-    assert B.timing_problems(RAW, {**w, "cs_switch bench, charge sharing": 40.01e-9}, 20e-9)
-    assert B.timing_problems(RAW, {**w, "cells.bp_switch.spec.ron_max reason": 41e-9}, 20e-9)
-    assert B.timing_problems(RAW, {**w, "cs_switch bench, fine step": 40e-9}, 20e-9) == []
+    assert R.timing_problems(RAW, {**w, "cs_switch bench, charge sharing": 40.01e-9}, 20e-9)
+    assert R.timing_problems(RAW, {**w, "cells.bp_switch.spec.ron_max reason": 41e-9}, 20e-9)
+    assert R.timing_problems(RAW, {**w, "cs_switch bench, fine step": 40e-9}, 20e-9) == []
 
 
 def test_comparator_bench_budget_is_the_decision_limit(cfg):
@@ -147,7 +150,7 @@ def test_comparator_bench_budget_is_the_decision_limit(cfg):
     t_decision_ns line; a bench budget off by 0.01 ns is caught."""
     s = bench_setup(cfg, RAW["cells"]["comparator"]["bench"])
     assert s.t_budget_s == pytest.approx(RAW["cells"]["comparator"]["spec"]["t_decision_ns"]["limit"] * 1e-9)
-    assert B.timing_problems(RAW, None, s.t_budget_s + 0.01e-9)
+    assert R.timing_problems(RAW, None, s.t_budget_s + 0.01e-9)
     assert bench_comparator.BenchSetup.t_slot_s == RAW["cells"]["comparator"]["bench"]["t_slot_s"]
 
 
@@ -199,10 +202,10 @@ def _lines(cfg, corners, lib):
     return {(l["corner"], l["name"]): l for l in sar_stage.liberty_lines(corners, cfg.vdd, sc, lib)}
 
 
-@pytest.mark.parametrize("lib,ok", [("tt_025C_1v80", False), ("tt_025C_1v26", False), ("tt_025C_1v25", True),
-                                    ("tt_025C_1v20", True), ("tt_025C_1v15", True), ("tt_025C_1v14", False)])
+@pytest.mark.parametrize("lib,ok", [("tt_025C_1v80", False), ("tt_025C_1v27", False), ("tt_025C_1v26", True),
+                                    ("tt_025C_1v20", True), ("tt_025C_1v14", True), ("tt_025C_1v13", False)])
 def test_liberty_voltage_against_vdd(cfg, lib, ok):
-    """A 1.80 V Liberty for the 1.2 V supply fails; within 1.2 V +-0.05 passes; the limit is 0.06 V."""
+    """A 1.80 V Liberty for the 1.2 V supply fails; 1.2 V +-0.06 (the limit, on it) passes, 0.07 off fails."""
     ln = _lines(cfg, [Corner("tt", 25.0)], {"tt": lib})[("tt_25C", "liberty_vdd_error")]
     assert ln["pass"] is ok, ln
 
@@ -217,17 +220,100 @@ def test_liberty_temperature_against_the_corner(cfg, lib, temp, ok):
     assert ln["pass"] is ok, ln
 
 
-def test_liberty_lines_of_the_config_today(cfg):
-    """Every sign-off corner gets both lines with its corner name; today's pairing fails where the kit has no
-    Liberty near 1.2 V or at the corner's temperature (expected: listed as unmet in the sar stage)."""
-    got = _lines(cfg, cfg.corners, None)
-    assert {k[0] for k in got} == {c.name for c in cfg.corners} and len(got) == 2 * len(cfg.corners)
-    assert got[("tt_85C", "liberty_vdd_error")]["value"] == pytest.approx(0.60)
-    assert got[("ss_m40C", "liberty_vdd_error")]["value"] == pytest.approx(0.08)
-    assert got[("ff_85C", "liberty_vdd_error")]["value"] == pytest.approx(0.36)
-    assert got[("ss_85C", "liberty_temp_error")]["value"] == pytest.approx(-125.0)
-    assert got[("ss_m40C", "liberty_temp_error")]["pass"]
-    assert not any(got[(c.name, "liberty_vdd_error")]["pass"] for c in cfg.corners)
+# ------------------------------------------------------------------------------------------ corner pairs
+def _short_corners(cfg):
+    return load(CFG_PATH, "short").corners
+
+
+def _all_corners(cfg):
+    return list(cfg.corners) + [c for c in _short_corners(cfg) if c not in cfg.corners]
+
+
+def test_corner_pairs_of_the_config(cfg, tech):
+    """Every sign-off corner (the six and the CI profile's) loads the specification's SPICE section, cap/res
+    corner, extraction style, temperature and supply. The one term not met today is the controller's Liberty
+    voltage and temperature (issue 23): each such pair at a CI corner must be a row of the unmet list, so the
+    pair is reported, never taken as the expected result."""
+    spec = P.pair_spec(RAW)
+    probs = P.problems(spec, P.gather(tech, cfg, _all_corners(cfg)))
+    assert {t for _, t, _ in probs} <= {"liberty_vdd_error", "liberty_temp_error"}, probs
+    listed = {r["line"] for r in yaml.safe_load((ROOT / "configs/sar10.unmet.yaml").read_text())["runs"]["sar10_short"]}
+    short = {c.name for c in _short_corners(cfg)}
+    assert {f"sar.{t}@{c}" for c, t, _ in probs if c in short} <= listed
+
+
+def test_corner_pairs_spec_values():
+    """The specification's values themselves: the kit's own section per process, nominal cap/res, Magic's
+    nominal extraction style, the required supply."""
+    spec = P.pair_spec(RAW)
+    assert spec.spice == {"tt": "tt", "ss": "ss", "ff": "ff"}
+    assert set(spec.capres.values()) == {"cap_nom+res_nom"} and spec.extraction == "ngspice()"
+    assert spec.vdd == float(REQ["conditions"]["vdd"]["value"])
+    with pytest.raises(ConfigError):
+        P.pair_spec({k: v for k, v in RAW.items() if k != "corner_pairs"})
+
+
+def _pair_terms(cfg, tech):
+    return P.gather(tech, cfg, [Corner("tt", -40.0), Corner("ss", 85.0), Corner("ff", -40.0)],
+                    lib_corner={"tt": "tt_n40C_1v20", "ss": "ss_085C_1v20", "ff": "ff_n40C_1v20"})
+
+
+def _plant(terms, corner, **kw):
+    t = copy.deepcopy(terms)
+    t[corner].update(kw)
+    return t
+
+
+def test_corner_pairs_all_met_with_a_matching_liberty(cfg, tech):
+    """With a Liberty at each corner's own point every term is met: the just-inside case of each plant below."""
+    assert P.problems(P.pair_spec(RAW), _pair_terms(cfg, tech)) == []
+
+
+@pytest.mark.parametrize("corner,term,value", [
+    ("ss_85C", "spice", "ff"), ("ss_85C", "spice", "ss_mm"), ("tt_m40C", "spice", None),
+    ("ff_m40C", "capres", "cap_high+res_nom"), ("ff_m40C", "capres", "cap_nom+res_low"), ("tt_m40C", "capres", None),
+    ("tt_m40C", "extraction", "ngspice(hrhc)"), ("ss_85C", "extraction", None),
+    ("ss_85C", "temp_c", 85.001), ("tt_m40C", "temp_c", -39.999), ("ff_m40C", "temp_c", None),
+    ("ff_m40C", "vdd", 1.2001), ("tt_m40C", "vdd", 1.1999),
+])
+def test_corner_pairs_one_term_one_step_past_fails(cfg, tech, corner, term, value):
+    """One term of one corner one step off the specification's value (or missing) while every other term and
+    corner is met: exactly that corner and term are reported."""
+    probs = P.problems(P.pair_spec(RAW), _plant(_pair_terms(cfg, tech), corner, **{term: value}))
+    assert [(c, t) for c, t, _ in probs] == [(corner, term)], probs
+
+
+@pytest.mark.parametrize("lib_corner,bad", [
+    ({"ss": "ff_085C_1v20"}, {"liberty_process"}),                  # another process's Liberty
+    ({"ss": "ss_085C_1v26"}, set()),                                # 0.06 V off: on the limit
+    ({"ss": "ss_085C_1v27"}, {"liberty_vdd_error"}),                # 0.07 V off
+    ({"ss": "ss_085C_1v13"}, {"liberty_vdd_error"}),                # -0.07 V off
+    ({"ss": "ss_095C_1v20"}, set()),                                # 10 C off: on the limit
+    ({"ss": "ss_096C_1v20"}, {"liberty_temp_error"}),
+    ({"ss": "ss_074C_1v20"}, {"liberty_temp_error"}),
+])
+def test_corner_pairs_liberty_one_corner(cfg, tech, lib_corner, bad):
+    """The Liberty term of the ss/85 C corner planted, the other corners' Liberty at their own point."""
+    libs = {"tt": "tt_n40C_1v20", "ss": "ss_085C_1v20", "ff": "ff_n40C_1v20", **lib_corner}
+    terms = P.gather(tech, cfg, [Corner("tt", -40.0), Corner("ss", 85.0), Corner("ff", -40.0)], lib_corner=libs)
+    probs = P.problems(P.pair_spec(RAW), terms)
+    assert {(c, t) for c, t, _ in probs} == {("ss_85C", t) for t in bad}, probs
+
+
+def test_corner_pair_readers(tech, tmp_path):
+    """The readers the terms come from: a section's cap/res includes, the extraction script's style, a deck's
+    section and temperature."""
+    assert P.section_capres(tech.model_lib, "ss") == "cap_nom+res_nom"
+    assert P.section_capres(tech.model_lib, "hh") == "cap_high+res_high"
+    assert P.section_capres(tech.model_lib, "nokit") is None
+    assert P.extraction_style(P.EXTRACT_TCL) == "ngspice()"
+    tcl = tmp_path / "x.tcl"
+    tcl.write_text("gds read x\nextract all\n")
+    assert P.extraction_style(tcl) is None
+    tcl.write_text("extract style ngspice(lrlc)\nextract all\n")
+    assert P.extraction_style(tcl) == "ngspice(lrlc)"
+    assert P.deck_corner("* x\n.lib /a/b.spice ff\n.temp -40\n") == ("ff", -40.0)
+    assert P.deck_corner("* x\n") == (None, None)
 
 
 def test_liberty_line_without_a_limit_fails(cfg, tmp_path):

@@ -66,7 +66,8 @@ def analyze(cfg, runs: int) -> dict:
         for a in out["ideal"].values():
             a.pop(k)
     s_sign = mc.mim_sigma_rel(cfg.cu_mcs.w_um, cfg.cu_mcs.l_um, tech.mim["dw_um"], "combined")
-    noise_v = float(np.hypot(cfg.spec["comp_noise_rms"].limit * d.lsb, kt))   # comparator at its limit + kT/C
+    from ..cells.comparator import noise_budget_lsb      # the design's budget, tighter than the table's row
+    noise_v = float(np.hypot(noise_budget_lsb(cfg)[0] * d.lsb, kt))   # comparator at its budget + kT/C
     jobs = [("unit", w, model) for w in UNIT_SIZES_UM for model in ("combined", "ngspice")]
     jobs += [("joint", so, None) for so in OFFSET_SIGMAS_MV] + [("spec", None, None)]
     with ProcessPoolExecutor(max_workers=max(1, (os.cpu_count() or 2) // 2)) as pool:
@@ -83,7 +84,7 @@ def analyze(cfg, runs: int) -> dict:
                    cfg.spec["power_total"].evaluate(out["power"]["total_uw"])]
     out["spec_basis"] = (f"behavioural estimate, {runs} runs: unit mismatch (combined MiM model), comparator offset "
                          f"sigma at the trimmed residual's limit (cells.comparator.spec.offset_residual_sigma), "
-                         f"comparator noise at its limit plus kT/C at 85 C; p99/p01 quantiles")
+                         f"comparator noise at its budget ({noise_budget_lsb(cfg)[1]}) plus kT/C at 85 C; p99/p01 quantiles")
     return out
 
 

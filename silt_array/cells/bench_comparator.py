@@ -5,7 +5,7 @@
 - input_cap(): small-signal capacitance per input in reset (the state while the DAC settles) and evaluation.
 - offset_mc(): Monte Carlo offset with the kit's mismatch sections (setseed + mc_source per run, bisection),
   raw (trim code 0) and after the foreground calibration of the trim (the code with the smallest |offset|);
-  comp_offset_sigma (the brief's 2 mV) is signed off on the raw sigma, the cell line offset_residual_sigma on
+  comp_offset_sigma (the required 2 mV) is signed off on the raw sigma, the cell line offset_residual_sigma on
   the trimmed residual (the offset the calibrated converter sees).
 - trim_sweep(): offset against trim code on nominal devices: polarity, step and range of the trim.
 - noise(): transient noise. ngspice has no device noise in transient, so trnoise sources stand in for it:

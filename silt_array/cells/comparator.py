@@ -676,6 +676,16 @@ def offset_residual_limit_v(cfg) -> tuple[float, str]:
     return cfg.spec["comp_offset_sigma"].limit * 1e-3, "spec limit comp_offset_sigma (no offset_residual_sigma line)"
 
 
+def noise_budget_lsb(cfg) -> tuple[float, str]:
+    """The comparator noise the system models draw when no bench result exists (LSB) and where it comes from: the
+    derived budget cells.comparator.spec.noise_budget_rms, else the table's row comp_noise_rms."""
+    from .stage import cell_spec
+    line = cell_spec(cfg, "comparator").get("noise_budget_rms")
+    if line is not None:
+        return line.limit, "cell limit cells.comparator.spec.noise_budget_rms (derived budget)"
+    return cfg.spec["comp_noise_rms"].limit, "spec limit comp_noise_rms (no noise_budget_rms line)"
+
+
 def _worst(values: list[float], key=abs) -> float:
     return max(values, key=key)
 
@@ -694,7 +704,7 @@ def evaluate(cfg, conf: dict, s, bench: dict) -> list[dict]:
     ok_cms = [cm for cm in s.cms if all(t_dec(c, f"{cm:g}") <= s.t_budget_s for c in cs)]
     low = min((cm for cm in ok_cms if all(x in ok_cms for x in s.cms if cm <= x <= max(s.cms))), default=float("inf"))
     lines = [
-        # the brief's line on the raw (untrimmed, code 0) offset sigma; the trimmed residual (offset at the code the
+        # the table's row on the raw (untrimmed, code 0) offset sigma; the trimmed residual (offset at the code the
         # foreground calibration picks, bench_comparator.offset_mc) is the cell line offset_residual_sigma
         {**cfg.spec["comp_offset_sigma"].evaluate(max(c["offset_mc"]["raw_sigma_v"] for c in cs) * 1e3),
          "source": f"cells/comparator.json: Monte Carlo offset, raw (trim code 0) at V_CM {vcm} V, worst corner "
@@ -705,6 +715,8 @@ def evaluate(cfg, conf: dict, s, bench: dict) -> list[dict]:
                    f"(residual at the calibrated code), worst corner"},
         spec["trim_range_sigma"].evaluate(min(trim_range_sigma(c) for c in cs)),
         cfg.spec["comp_noise_rms"].evaluate(max(c["noise"]["sigma_v"] for c in cs) / s.lsb),
+        *([spec["noise_budget_rms"].evaluate(max(c["noise"]["sigma_v"] for c in cs) / s.lsb)]
+          if "noise_budget_rms" in spec else []),     # the design's tighter budget of the same figure
         spec["t_decision_ns"].evaluate(max(t_dec(c, f"{cm:g}") for c in cs for cm in cm_dec) * 1e9),
         spec["cm_low_v"].evaluate(low),
         spec["energy_fj"].evaluate(max(max(c["decision"][vcm][sg]["energy_j"] for sg in ("pos", "neg"))

@@ -3,9 +3,10 @@ against the unmet list (datasheet/unmet.py).
 
 Every line (datasheet/lines.py: the fixed system table at each corner and in the Monte Carlo, each cell's
 table, DRC/LVS counts, the layout check, controller, loop, conversions, planted faults, stages that ran)
-must pass or be on the list; a missing result is a failure, not a pass. The table of unmet figures, with
-the brief's figure beside each limit, is printed at the end. `--plant` re-evaluates the linearity lines
-from the extracted DAC with a fault applied, so anyone can repeat the planted-fault check.
+must pass or be on the list; a missing result is a failure, not a pass. Printed at the end: every row of the
+requirements' table (the requirements' figure, the configuration's limit, the worst value of the run), then
+the table of unmet figures with the requirements' figure beside each limit. `--plant` re-evaluates the
+linearity lines from the extracted DAC with a fault applied, so anyone can repeat the planted-fault check.
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ from ..cli import SIGNOFF_ORDER
 from ..config import companion
 from ..report import write_stage
 from . import unmet
-from ..brief import figures
+from ..requirements import figures
 from .lines import collect_all
 from .sources import collect, dac_from_json, load_json
 
@@ -82,7 +83,10 @@ def run(cfg, args) -> bool:
         return run_planted(cfg, plants)
     ul = unmet.load_list(companion(cfg, "unmet"), cfg.name)
     verdicts = unmet.gate(collect_all(cfg.build_dir, cfg, list(SIGNOFF_ORDER)), ul)
-    text = unmet.table(verdicts, figures(cfg), f"Unmet figures of {cfg.name} ({ul.path})")
+    req = figures(cfg)
+    text = (unmet.requirements_table(verdicts, req, {f"spec.{n}": l for n, l in cfg.spec.items()},
+                                     f"The requirements' table, {cfg.name}")
+            + "\n" + unmet.table(verdicts, req, f"Unmet figures of {cfg.name} ({ul.path})"))
     write_stage(cfg.build_dir, "check", {"list": str(ul.path), "pass": unmet.passed(verdicts),
                                           "verdicts": [{k: v for k, v in d.items() if k != "row"} for d in verdicts]},
                 f"# check {cfg.name}\n\n" + text + "\n" + unmet.crosscheck_table(ul))

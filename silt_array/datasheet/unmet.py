@@ -97,19 +97,41 @@ def _limit(kind: str | None, limit) -> str:
     return {"max": "≤ ", "min": "≥ ", "absmax": "abs ≤ "}.get(kind or "", "") + _fmt(limit)
 
 
-def table(verdicts: list[dict], brief: dict[str, str], title: str) -> str:
-    """The unmet list as CI prints it: every listed or failing line, the brief's figure beside its limit."""
+def table(verdicts: list[dict], required: dict[str, str], title: str) -> str:
+    """The unmet list as CI prints it: every listed or failing line, the requirements' figure beside its limit."""
     shown = [v for v in verdicts if v["verdict"] != OK]
-    out = [f"## {title}", "", "| line | value | limit | brief's figure | recorded | issue / reason | verdict |",
+    out = [f"## {title}", "", "| line | value | limit | required | recorded | issue / reason | verdict |",
            "|---|---|---|---|---|---|---|"]
     for v in sorted(shown, key=lambda v: (v["verdict"].startswith(UNMET), v["key"])):
         r = v["row"]
         name = v["key"].split("@")[0]
         out.append(f"| {v['key']} | {_fmt(v['value'])} {v.get('unit') or ''} | {_limit(v.get('kind'), v.get('limit'))} | "
-                   f"{brief.get(name, '—')} | {_fmt(r.value) if r else '-'} | {r.issue if r else '-'} | {v['verdict']} |")
+                   f"{required.get(name, '—')} | {_fmt(r.value) if r else '-'} | {r.issue if r else '-'} | {v['verdict']} |")
     n = sum(v["verdict"].startswith(UNMET) for v in verdicts)
     bad = len(shown) - n
     out += ["", f"{n} unmet" + (f", {bad} failing the gate" if bad else "")]
+    return "\n".join(out) + "\n"
+
+
+def _worst(evaluated: list[dict]) -> dict | None:
+    """The evaluation furthest past (or least inside) its limit; None when no value was measured."""
+    got = [v for v in evaluated if v.get("value") is not None and v.get("margin") is not None]
+    return min(got, key=lambda v: v["margin"]) if got else None
+
+
+def requirements_table(verdicts: list[dict], required: dict[str, str], limits: dict[str, object], title: str) -> str:
+    """Every row of the requirements' table, met or not: the requirements' figure, the configuration's limit
+    (`limits`: spec.<name> -> SpecLine) and the worst value over the run's evaluations of that row."""
+    out = [f"## {title}", "", "| row | required | limit | worst value | at | evaluations | verdict |",
+           "|---|---|---|---|---|---|---|"]
+    for name, text in required.items():
+        mine = [v for v in verdicts if v["key"].split("@")[0] == name]
+        w, line = _worst(mine), limits.get(name)
+        lim = _limit(line.kind, line.limit) + f" {line.unit}" if line is not None else "missing from the table"
+        fails = sum(not v.get("pass") for v in mine)
+        verdict = ("not evaluated" if w is None else f"unmet ({fails} of {len(mine)} fail)" if fails else "met")
+        out.append(f"| {name} | {text} | {lim} | {_fmt(w['value']) + ' ' + (w.get('unit') or '') if w else '-'} | "
+                   f"{w['key'].split('@')[1] if w else '-'} | {len(mine)} | {verdict} |")
     return "\n".join(out) + "\n"
 
 
@@ -128,7 +150,7 @@ def listed_only(ul: UnmetList) -> list[dict]:
 
 def main(argv: list[str] | None = None) -> int:
     from ..config import ConfigError, companion, load
-    from ..brief import figures
+    from ..requirements import figures
     ap = argparse.ArgumentParser(prog="python -m silt_array.datasheet.unmet")
     ap.add_argument("action", choices=["print", "release"])
     ap.add_argument("config")
@@ -143,7 +165,10 @@ def main(argv: list[str] | None = None) -> int:
     chk = load_json(cfg.build_dir / "check.json")
     verdicts = chk["verdicts"] if chk and "verdicts" in chk else listed_only(ul)
     verdicts = [{**v, "row": ul.rows.get(v["key"])} for v in verdicts]
-    print(table(verdicts, figures(cfg), f"Unmet figures of {cfg.name} ({ul.path})") + "\n" + crosscheck_table(ul))
+    req = figures(cfg)
+    print(requirements_table(verdicts, req, {f"spec.{n}": l for n, l in cfg.spec.items()},
+                             f"The requirements' table, {cfg.name}")
+          + "\n" + table(verdicts, req, f"Unmet figures of {cfg.name} ({ul.path})") + "\n" + crosscheck_table(ul))
     if a.action == "release" and (ul.rows or ul.crosscheck):
         print(f"release refused: {len(ul.rows)} unmet figures, {len(ul.crosscheck)} without a cross-check", file=sys.stderr)
         return 1

@@ -5,6 +5,8 @@ gds read @GDS@
 load @CELL@
 select top cell
 port makeall
+# the nominal extraction corner, paired with the kit's nominal cap/res sections (configs/<name>.yaml corner_pairs)
+extract style ngspice()
 extract all
 ext2spice lvs
 if {@CTHRESH@ ne "off"} {

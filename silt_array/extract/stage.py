@@ -125,10 +125,11 @@ def _comparator_numbers(cfg) -> dict:
         trimmed = all("raw_sigma_v" in m for m in mcs)
         src = (f"cells/comparator.json (worst corner; offset: {'trimmed residual' if trimmed else 'raw, untrimmed'})")
     else:
-        from ..cells.comparator import offset_residual_limit_v
+        from ..cells.comparator import noise_budget_lsb, offset_residual_limit_v
         lim_v, lim_src = offset_residual_limit_v(cfg)
-        off, nz = lim_v * 1e3, cfg.spec["comp_noise_rms"].limit
-        src = f"limits (comparator not characterised yet): offset {lim_src}, noise spec limit comp_noise_rms"
+        nz, nz_src = noise_budget_lsb(cfg)
+        off = lim_v * 1e3
+        src = f"limits (comparator not characterised yet): offset {lim_src}, noise {nz_src}"
     return {"offset_sigma_v": off * 1e-3, "noise_v": nz * lsb, "source": src}
 
 

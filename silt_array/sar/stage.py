@@ -62,8 +62,9 @@ def liberty_lines(corners, vdd: float, sc: SarConfig, lib_corner: dict[str, str]
             raise ConfigError(f"no Liberty corner stands in for process {c.process!r} (known: {sorted(lib_corner)})")
         lib = lib_corner[c.process]
         pvt = cells.liberty_pvt(lib)
-        for name, value, unit in (("liberty_vdd_error", pvt.vdd - vdd, "V"),
-                                  ("liberty_temp_error", pvt.temp_c - c.temp_c, "C")):
+        # rounded to the names' resolution (10 mV, 1 C), so that a point exactly on the limit is on it
+        for name, value, unit in (("liberty_vdd_error", round(pvt.vdd - vdd, 6), "V"),
+                                  ("liberty_temp_error", round(pvt.temp_c - c.temp_c, 6), "C")):
             line = sc.spec.get(name) or SpecLine(name, float("nan"), "absmax", unit, "corners")
             out.append({**line.evaluate(value), "corner": c.name, "liberty": lib, "liberty_process": pvt.process,
                         "liberty_vdd_v": pvt.vdd, "liberty_temp_c": pvt.temp_c,

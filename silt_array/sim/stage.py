@@ -102,12 +102,14 @@ def _comp_cell_data(cfg: Config) -> dict:
 
 def comparator_noise_v(cfg: Config, corner: str) -> tuple[float, str]:
     """Input-referred comparator noise for the model's acceptance: the comparator bench's measurement at this
-    corner (cells/comparator.json) or, without it, the spec limit."""
+    corner (cells/comparator.json) or, without it, the comparator's noise budget."""
     got = _comp_cell_data(cfg).get(corner, {}).get("noise", {}).get("sigma_v")
     if got:
         return float(got), "cells/comparator.json"
     lsb = 2 * cfg.vref_msb / 2 ** cfg.n
-    return cfg.spec["comp_noise_rms"].limit * lsb, "spec limit comp_noise_rms (no comparator bench result)"
+    from ..cells.comparator import noise_budget_lsb
+    nz, src = noise_budget_lsb(cfg)
+    return nz * lsb, f"{src}, no comparator bench result"
 
 
 def offset_sigma_v(cfg: Config, process: str) -> tuple[float, str]:

@@ -30,9 +30,10 @@ spec:
   dnl:              {limit: 0.5,   kind: absmax, unit: LSB,    scope: corners+mismatch}
   inl:              {limit: 1.0,   kind: absmax, unit: LSB,    scope: corners+mismatch}
   enob:             {limit: 9.0,   kind: min,    unit: bit,    scope: corners+mismatch}
-  # revised in docs/spec/sar10.md: the CS coarse conversion multiplies comparator noise and offset at the
-  # input by up to 1.94x and turns offset into DNL (0.41 LSB/mV); 0.3 LSB noise gives ENOB 8.83 < 9.0.
-  comp_noise_rms:   {limit: 0.2,   kind: max,    unit: LSB,    scope: corners}     # was 0.3
+  # The design needs the comparator tighter than the table (docs/spec/sar10.md): the CS coarse conversion refers
+  # its noise and offset to the input by up to 1.94x and turns offset into DNL (0.41 LSB/mV). Those budgets are
+  # the comparator's derived cell lines noise_budget_rms (0.2 LSB) and offset_residual_sigma (0.25 mV, trimmed).
+  comp_noise_rms:   {limit: 0.3,   kind: max,    unit: LSB,    scope: corners}
   comp_offset_sigma: {limit: 0.25, kind: max,    unit: mV,     scope: corners+mismatch}   # was 2.0; needs trim
   dac_area:         {limit: 0.03,  kind: max,    unit: mm2,    scope: layout}
 cells:
@@ -82,7 +83,7 @@ cells:
         unit: LSB
         reason: >-
           Error left 40 ns (the DAC window) after the enable edge, logic delay included, on the largest fine group;
-          an error e on its V_CM step weighs 16 e / V_CM LSB at the comparator. 1/4 LSB of the 10-bit ADC (brief).
+          an error e on its V_CM step weighs 16 e / V_CM LSB at the comparator. 1/4 LSB of the 10-bit ADC.
       ron_max:
         limit: 15.8
         kind: max
@@ -123,7 +124,7 @@ cells:
         reason: >-
           P - N error 40 ns after PAR/ANTI (in-cell inverters included) when the 8-unit group shares onto C_TH per
           side, worst over final levels near mid-supply (both TG devices weakest); referred by the group's weight
-          (256 LSB = the nominal step measured in the same run). 1/4 LSB of the 10-bit ADC (brief).
+          (256 LSB = the nominal step measured in the same run). 1/4 LSB of the 10-bit ADC.
       fine_step_err:
         limit: 0.25
         kind: max
@@ -153,8 +154,8 @@ cells:
         unit: LSB
         corner: ff_85C
         reason: >-
-          P - N drift over one conversion (1 us) with P/N floating at 1.1/0.1 V next to the open switch, ff/85 C
-          (brief). Four coarse cells and the sampling switch leak onto the same nodes; 1/4 LSB in total, 1/16 for
+          P - N drift over one conversion (1 us) with P/N floating at 1.1/0.1 V next to the open switch, ff/85 C,
+          the hottest sign-off corner. Four coarse cells and the sampling switch leak onto the same nodes; 1/4 LSB in total, 1/16 for
           the largest cell.
       c_pn_off:
         limit: 10.7
@@ -182,6 +183,17 @@ cells:
       nt_s: 40.0e-12
       jobs: 3                     # parallel ngspice processes (shared machine)
     spec:
+      noise_budget_rms:
+        limit: 0.2
+        kind: max
+        unit: LSB
+        derives_from: comp_noise_rms
+        reason: >-
+          Input-referred noise, the figure the table's comp_noise_rms holds (erf fit of transient-noise
+          decisions, worst corner), against the design's budget: the CS coarse conversion refers comparator noise
+          to the input x1.94 on every fine decision, and with kT/C at 85 C ENOB is 9.19 at 0.2 LSB and 8.83 at
+          0.3 LSB, below the required ENOB >= 9.0 (docs/spec/sar10.md, Outcome and section 3). A derived budget
+          of the row comp_noise_rms; the system models draw the comparator's noise at this budget.
       t_decision_ns:
         limit: 20
         kind: max
@@ -196,7 +208,7 @@ cells:
         unit: V
         reason: >-
           Lowest swept input common mode from which every corner decides within t_decision_ns up to 0.9 V. The
-          brief asks to cover about 0.3..0.9 V: the CS coarse conversion keeps the common mode near the sampled
+          design covers about 0.3..0.9 V: the CS coarse conversion keeps the common mode near the sampled
           0.6 V but it drifts.
       energy_fj:
         limit: 500

@@ -43,9 +43,12 @@ corner and in the Monte Carlo, each cell's table, the DRC counts (Magic and the 
 verdict of every layout, the layout check, controller, loop convergence, conversions, planted faults, and
 each stage having finished — against its limit and against `configs/sar10.unmet.yaml`, the one list of
 unmet figures. The gate fails when a line outside the list fails or is missing, when a listed line passes
-(take it off), and when a listed value gets worse than recorded beyond the list's tolerance. CI prints the
-list with the requirements' figure (`configs/sar10.brief.yaml`) beside each limit, and the figures that have no
-independent cross-check yet, at the end of every run.
+(take it off), and when a listed value gets worse than recorded beyond the list's tolerance. At the end of
+every run CI prints every row of the requirements' table, met or not (the requirements' figure from
+`configs/sar10.requirements.yaml`, the configuration's limit, the worst value of the run), then the list with
+the requirements' figure beside each limit, and the figures that have no independent cross-check yet. A limit
+never changes: each row of the table is the requirements' figure (`tests/test_limits.py`); what the design needs
+tighter is a derived budget line of the cell that sets it (`derives_from:`), never looser than its row.
 Everything generated goes to `build/<config>/` (git-ignored). Tools used where they lie: ngspice,
 Magic, Netgen, KLayout, OpenVAF, Yosys, Icarus, and the sky130A kit under `$PDK_ROOT`.
 

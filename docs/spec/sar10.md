@@ -7,32 +7,36 @@ and is in `build/sar10/analyze.json`. Conditions: V_DD = V_REF,MSB = 1.2 V, diff
 
 ## Outcome
 
-| line | requested | fixed | reason |
-|---|---|---|---|
-| split | 5 coarse / 5 fine | **x = 5, y = 6** | eq. (3.1) y = n − (x − 1): 5/5 gives 9 bits. x = 5, y = 6 is the thesis's minimum-energy split (C_u,cs ≈ C_u,mcs). |
-| power | ≤ 25 µW | ≤ 25 µW | budget 8.3 µW (below) |
-| DNL | ±0.5 LSB | ±0.5 LSB | product line; holds only with the comparator's offset trim (below) |
-| INL | ±1 LSB | ±1 LSB | product line |
-| ENOB | ≥ 9.0 | ≥ 9.0 | product line; holds only with the noise line revised |
-| comparator noise | ≤ 0.3 LSB rms | **≤ 0.2 LSB rms** (0.47 mV) | 0.3 LSB gives ENOB 8.83 < 9.0 (table below) |
-| comparator offset σ | ≤ 2 mV | ≤ 2 mV on the **raw** (untrimmed) σ; trimmed residual **≤ 0.25 mV** (cell line `offset_residual_sigma`) | offset becomes DNL through the CS coarse conversion: 2 mV σ gives 20 % DNL yield, so the trim is required (below) |
-| DAC area | ≤ 0.03 mm² | ≤ 0.03 mm² | estimate 0.0083 mm² before tiling |
+A limit never changes: every row of the table carries the requirements' figure. Where the design needs a
+figure tighter than its row, that is a derived budget line of the cell that sets it, with its reason, beside
+the row (never in its place, never looser; `silt_array/requirements.py` holds both).
 
-The noise line is a derived requirement, not a product line; it was tightened because ENOB cannot be met
-with the requested value. The offset line keeps the brief's 2 mV, held on the comparator's **raw** (untrimmed)
-offset σ of its Monte Carlo (`cells/comparator.json` `offset_mc.raw_sigma_v`): the sized input pair holds 2 mV
-without calibration, while 0.25 mV raw is not realistic at this power (Pelgrom, A_VT ≈ 5.5 mV·µm for the lvt
-nfet, needs ~240 µm² per input device). A first review revised the line itself to 0.25 mV, a factor 8 from the brief's
-figure and so outside the rule that a revision stays within a factor 2; that revision is withdrawn.
+| line | required (the table's limit) | derived budget | reason |
+|---|---|---|---|
+| split | 5 coarse / 5 fine | — | in the thesis's notation (eq. 3.1, y = n − (x − 1)) five coarse decisions and five fine ones are x = 5, y = 6: the same split, the thesis's minimum-energy one (C_u,cs ≈ C_u,mcs). |
+| power | ≤ 25 µW | — | budget 8.3 µW (below) |
+| DNL | ±0.5 LSB | — | product line; holds only with the comparator's offset trim (below) |
+| INL | ±1 LSB | — | product line |
+| ENOB | ≥ 9.0 | — | product line; holds only with the comparator inside its noise budget |
+| comparator noise | ≤ 0.3 LSB rms | **≤ 0.2 LSB rms** (0.47 mV; cell line `noise_budget_rms`) | 0.3 LSB gives ENOB 8.83 < 9.0 (table below) |
+| comparator offset σ | ≤ 2 mV on the **raw** (untrimmed) σ | trimmed residual **≤ 0.25 mV** (cell line `offset_residual_sigma`) | offset becomes DNL through the CS coarse conversion: 2 mV σ gives 20 % DNL yield, so the trim is required (below) |
+| DAC area | ≤ 0.03 mm² | — | estimate 0.0083 mm² before tiling |
+
+The comparator noise row keeps the required 0.3 LSB; the comparator cell is held to 0.2 LSB, its derived
+budget, because ENOB cannot be met with 0.3 LSB (section 3), and the system models draw the comparator's noise
+at that budget. The offset row keeps the required 2 mV, held on the comparator's **raw** (untrimmed) offset σ
+of its Monte Carlo (`cells/comparator.json` `offset_mc.raw_sigma_v`): the sized input pair holds 2 mV without
+calibration, while 0.25 mV raw is not realistic at this power (Pelgrom, A_VT ≈ 5.5 mV·µm for the lvt nfet, needs
+~240 µm² per input device).
 
 What the DNL budget leaves (section 3, DNL p99 / yield with unit mismatch and noise at its limit): σ_os 0.2 mV →
 0.43 LSB / 100 %, 0.3 mV → 0.50 LSB / 98 %; the raw 2 mV → 2.06 LSB / 20 % (28 % of runs with missing codes).
-A comparator that only meets the brief's line therefore fails DNL, and the offset trim (5-bit foreground
+A comparator that only meets the table's row therefore fails DNL, and the offset trim (5-bit foreground
 calibration, `silt_array/cells/comparator.py`) is **required**: its residual is the cell line
 `cells.comparator.spec.offset_residual_sigma` ≤ 0.25 mV, the offset the calibrated converter sees, and the
 system Monte Carlo (extract and sim stages) draws the measured residual, not the raw σ. Measured on the extracted
 cell over the six corners: trimmed residual 0.065–0.107 mV (inside 0.25 mV, which the ±0.5 LSB DNL line leaves
-between 0.2 and 0.3 mV), raw σ 1.30–1.35 mV (inside the brief's 2 mV; e95d5e9). Untrimmed, that raw σ would
+between 0.2 and 0.3 mV), raw σ 1.30–1.35 mV (inside the required 2 mV; e95d5e9). Untrimmed, that raw σ would
 give a DNL p99 between the 1 mV row (1.07 LSB, 58 %) and the 2 mV row (2.06 LSB, 20 %) of section 3.
 
 ## 1. Split and the thesis relations
@@ -72,12 +76,13 @@ conversion the factor is **1.94**: every fine decision refers comparator noise a
 ×1.94, the MSB decision ×1.0.
 - Noise: most code transitions are fine decisions, so 0.3 LSB at the comparator is ~0.58 LSB at the input.
   ENOB (mean of 20 records, kT/C of 93 µV rms at 85 °C included): 0.1 LSB → 9.64, 0.15 → 9.40,
-  **0.2 → 9.19**, 0.25 → 9.00, 0.3 → 8.83. Line fixed at 0.2 LSB.
+  **0.2 → 9.19**, 0.25 → 9.00, 0.3 → 8.83. The table's row stays at the required 0.3 LSB; the comparator's
+  derived budget is 0.2 LSB (cell line `noise_budget_rms`).
 - Offset: a constant offset is harmless in MCS but here each bit sees a different referred offset, so it
   becomes DNL/INL: 0.25 mV → 0.125 LSB DNL, 1 mV → 0.375, 2 mV → 0.81. Jointly with unit mismatch
   (W = 4 µm) and noise at its limit, DNL p99 / yield against DNL, INL and ENOB: σ_os 0 → 0.32 LSB / 100 %,
   0.2 mV → 0.43 / 100 %, 0.3 mV → 0.50 / 98 %, 0.5 mV → 0.64 / 93 %, 1 mV → 1.07 / 58 %, **2 mV → 2.06 / 20 %**
-  (28 % of runs with missing codes). The brief's 2 mV stays the line on the raw σ; the trimmed residual is
+  (28 % of runs with missing codes). The required 2 mV stays the row on the raw σ; the trimmed residual is
   held at 0.25 mV (cell line `offset_residual_sigma`), between the 0.2 and 0.3 mV rows.
 - MCS-coarse / CS-fine (x = 6, y = 5, same units) under the same offsets: 0.23 LSB at 0.5 mV, 0.43 at 1 mV,
   0.85 at 2 mV — **about as sensitive as CS-coarse**, not the "≥ 1 vs < 0.5 LSB" of the thesis's Table 3.1
