@@ -93,7 +93,7 @@ def _fmt(v) -> str:
     return "-" if v is None else f"{v:.4g}" if isinstance(v, (int, float)) else str(v)
 
 
-def _limit(kind: str | None, limit) -> str:
+def limit_text(kind: str | None, limit) -> str:
     return {"max": "≤ ", "min": "≥ ", "absmax": "abs ≤ "}.get(kind or "", "") + _fmt(limit)
 
 
@@ -105,7 +105,7 @@ def table(verdicts: list[dict], required: dict[str, str], title: str) -> str:
     for v in sorted(shown, key=lambda v: (v["verdict"].startswith(UNMET), v["key"])):
         r = v["row"]
         name = v["key"].split("@")[0]
-        out.append(f"| {v['key']} | {_fmt(v['value'])} {v.get('unit') or ''} | {_limit(v.get('kind'), v.get('limit'))} | "
+        out.append(f"| {v['key']} | {_fmt(v['value'])} {v.get('unit') or ''} | {limit_text(v.get('kind'), v.get('limit'))} | "
                    f"{required.get(name, '—')} | {_fmt(r.value) if r else '-'} | {r.issue if r else '-'} | {v['verdict']} |")
     n = sum(v["verdict"].startswith(UNMET) for v in verdicts)
     bad = len(shown) - n
@@ -127,7 +127,7 @@ def requirements_table(verdicts: list[dict], required: dict[str, str], limits: d
     for name, text in required.items():
         mine = [v for v in verdicts if v["key"].split("@")[0] == name]
         w, line = _worst(mine), limits.get(name)
-        lim = _limit(line.kind, line.limit) + f" {line.unit}" if line is not None else "missing from the table"
+        lim = limit_text(line.kind, line.limit) + f" {line.unit}" if line is not None else "missing from the table"
         fails = sum(not v.get("pass") for v in mine)
         verdict = ("not evaluated" if w is None else f"unmet ({fails} of {len(mine)} fail)" if fails else "met")
         out.append(f"| {name} | {text} | {lim} | {_fmt(w['value']) + ' ' + (w.get('unit') or '') if w else '-'} | "
