@@ -4,15 +4,15 @@
 
 ## Specification summary
 
-| line | status | evaluations | worst margin |
-|---|---|---|---|
-| power_total | **FAIL** | 6 | -27.54 uW at ff_85C |
-| dnl | **FAIL** | 8 | -2.602 LSB at tt_27C carries |
-| inl | **FAIL** | 7 | -0.5304 LSB at ff_85C |
-| enob | **FAIL** | 7 | -0.1005 bit at ss_85C |
-| comp_noise_rms | PASS | 1 | +0.139 LSB at - |
-| comp_offset_sigma | PASS | 1 | +0.6475 mV at - |
-| dac_area | **FAIL** | 1 | -0.01463 mm2 at - |
+| line | required | limit | status | evaluations | worst margin |
+|---|---|---|---|---|---|
+| power_total | total power 25 uW or less | ≤ 25 uW | **FAIL** | 6 | -27.54 uW at ff_85C |
+| dnl | DNL within ±0.5 LSB | abs ≤ 0.5 LSB | **FAIL** | 8 | -2.602 LSB at tt_27C carries |
+| inl | INL within ±1 LSB | abs ≤ 1 LSB | **FAIL** | 7 | -0.5304 LSB at ff_85C |
+| enob | ENOB of at least 9.0 | ≥ 9 bit | **FAIL** | 7 | -0.1005 bit at ss_85C |
+| comp_noise_rms | comparator input-referred noise of 0.3 LSB rms or less | ≤ 0.3 LSB | PASS | 1 | +0.2341 LSB at - |
+| comp_offset_sigma | comparator offset sigma of 2 mV or less | ≤ 2 mV | PASS | 1 | +0.6475 mV at - |
+| dac_area | DAC area of 0.03 mm² or less | ≤ 0.03 mm2 | **FAIL** | 1 | -0.01463 mm2 at - |
 
 Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract.json, sim.json; inl: extract.json, sim.json; enob: extract.json, sim.json; comp_noise_rms: cells/comparator.json; comp_offset_sigma: cells/comparator.json; dac_area: tile.json
 
@@ -33,22 +33,22 @@ Sign-off sources per line: power_total: sim.json, sim_carries.json; dnl: extract
 | dnl | ss_m40C | 0.6468 LSB | abs ≤ 0.5 | -0.1468 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | dnl | tt_27C carries | 3.102 LSB | abs ≤ 0.5 | -2.602 | **FAIL** | extract.json: transistor-level carry transitions (tt_27C, extracted last pass, V_REF,LSB 114.596 mV after its re-solve), codes either side of all 31 carries |
 | dnl | tt_85C | 0.9653 LSB | abs ≤ 0.5 | -0.4653 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| dnl | tt_m40C | 0.5047 LSB | abs ≤ 0.5 | -0.004658 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
+| dnl | tt_m40C | 0.5047 LSB | abs ≤ 0.5 | -0.004659 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | inl | ff_85C | 1.53 LSB | abs ≤ 1 | -0.5304 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | inl | ff_m40C | 0.7879 LSB | abs ≤ 1 | +0.2121 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| inl | mc | 1.013 LSB | abs ≤ 1 | -0.01306 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner; offset: trimmed residual)); worst run |
+| inl | mc | 1.013 LSB | abs ≤ 1 | -0.01307 | **FAIL** | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner; offset: trimmed residual)); worst run |
 | inl | ss_85C | 1.527 LSB | abs ≤ 1 | -0.5267 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | inl | ss_m40C | 1.116 LSB | abs ≤ 1 | -0.1162 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | inl | tt_85C | 1.386 LSB | abs ≤ 1 | -0.3864 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | inl | tt_m40C | 0.8548 LSB | abs ≤ 1 | +0.1452 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ff_85C | 8.929 bit | ≥ 9 | -0.07062 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ff_m40C | 9.304 bit | ≥ 9 | +0.3044 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| enob | mc | 9.151 bit | ≥ 9 | +0.1508 | PASS | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner; offset: trimmed residual)); worst run |
+| enob | mc | 9.136 bit | ≥ 9 | +0.1358 | PASS | extract.json Monte Carlo (30 runs, seed 20261216; comparator: cells/comparator.json (worst corner; offset: trimmed residual)); worst run |
 | enob | ss_85C | 8.899 bit | ≥ 9 | -0.1005 | **FAIL** | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | ss_m40C | 9.322 bit | ≥ 9 | +0.3219 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_85C | 9.104 bit | ≥ 9 | +0.1042 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
 | enob | tt_m40C | 9.484 bit | ≥ 9 | +0.4836 | PASS | extract.json: behavioural model with extracted weights and measured C_p,in (no mismatch) |
-| comp_noise_rms | - | 0.06103 LSB | ≤ 0.2 | +0.139 | PASS | cells/comparator.json |
+| comp_noise_rms | - | 0.06592 LSB | ≤ 0.3 | +0.2341 | PASS | cells/comparator.json |
 | comp_offset_sigma | - | 1.353 mV | ≤ 2 | +0.6475 | PASS | cells/comparator.json: Monte Carlo offset, raw (trim code 0) at V_CM 0.6 V, worst corner (trimmed residual up to 0.107 mV: offset_residual_sigma) |
 | dac_area | layout | 0.04463 mm2 | ≤ 0.03 | -0.01463 | **FAIL** | tile.json area (bounding box) |
 
