@@ -91,8 +91,9 @@ def problems(spec: PairSpec, terms: dict[str, dict]) -> list[tuple[str, str, str
         if abs(t["vdd"] - spec.vdd) > 1e-9:
             out.append((name, "vdd", f"benches at {t['vdd']:g} V, the specification's {spec.vdd:g} V"))
         lib = t["liberty"]
-        if next(iter(lib.values()))["liberty_process"] != c.process:
-            out.append((name, "liberty_process", f"{next(iter(lib.values()))['liberty']} for process {c.process}"))
+        first = next(iter(lib.values()))        # every line of a corner reads the same Liberty
+        if first["liberty_process"] != c.process:
+            out.append((name, "liberty_process", f"{first['liberty']} for process {c.process}"))
         out += [(name, n, f"{l['value']:+g} {l['unit']}, limit {l['limit']:g}") for n, l in lib.items()
                 if not l["pass"]]
     return out

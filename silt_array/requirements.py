@@ -152,10 +152,10 @@ def provisional_problems(req: dict, cfg_raw: dict) -> list[str]:
     requirements' distance below the resolution; its derived budgets are no looser than its rows."""
     n_req = int(((req.get("conditions") or {}).get("resolution") or {}).get("n", 0))
     n = cfg_raw.get("n")
-    shifted = {name: dict(b, limit=float(b["limit"]) + (n - n_req if name in _PER_BIT else 0))
-               for name, b in (req.get("spec") or {}).items()} if isinstance(n, int) else {}
-    if not shifted:
+    if not isinstance(n, int):
         return [f"n: {n!r} is not a resolution"]
+    shifted = {name: dict(b, limit=float(b["limit"]) + (n - n_req if name in _PER_BIT else 0))
+               for name, b in (req.get("spec") or {}).items()}
     return spec_problems({"spec": shifted}, cfg_raw) + derived_problems(cfg_raw)
 
 

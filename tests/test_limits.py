@@ -236,6 +236,7 @@ def test_provisional_tables_keep_the_required_figures(name):
             assert any(f"spec.{row}" in p for p in probs), (name, row, sign, probs)
     looser = edited(raw, _budget("noise_budget_rms", limit=0.3 * (1 + STEP)))
     assert any("noise_budget_rms" in p for p in R.provisional_problems(REQ, looser))
+    assert any(p.startswith("n:") for p in R.provisional_problems(REQ, edited(raw, lambda c: c.update(n="8"))))
 
 
 # ------------------------------------------------------------------------------------------ CI profile
