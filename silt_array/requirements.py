@@ -18,8 +18,6 @@ from pathlib import Path
 
 import yaml
 
-from .config import SpecLine
-
 KINDS = ("max", "min", "absmax")
 _REL = 1e-9
 # Rows whose figure is relative to the resolution: a provisional table of n bits keeps the requirements' distance
@@ -106,9 +104,14 @@ def spec_problems(req: dict, cfg_raw: dict) -> list[str]:
 
 
 def looser(kind: str, limit: float, row_limit: float) -> bool:
-    """A budget `limit` admits a value that the row's `row_limit` does not: the budget's own limit, held against
-    the row as a measured value would be (config.SpecLine, the one gate), fails it."""
-    return not SpecLine("row", row_limit, kind, "", "").evaluate(limit)["pass"]
+    """A budget `limit` admits a value that the row's `row_limit` does not."""
+    if _close(limit, row_limit):
+        return False
+    if kind == "min":
+        return limit < row_limit
+    if kind == "absmax":
+        return abs(limit) > abs(row_limit)
+    return limit > row_limit
 
 
 def derived_lines(cfg_raw: dict) -> list[tuple[str, dict]]:
