@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import copy
 import re
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -55,19 +56,30 @@ def _ns(s: str) -> float:
     return float(s) * 1e-9
 
 
+def cs_deck_text() -> str:
+    """The charge-sharing bench's deck at one corner as cs_bench writes it (on a stub netlist of the cell)."""
+    from silt_array.cells import cs_switch
+    from silt_array.cells.bench_switches import cs_deck
+    tech, cfg = load_tech("sky130A"), load(CFG_PATH)
+    with tempfile.TemporaryDirectory() as d:
+        stub = Path(d) / "stub.spice"
+        stub.write_text(f".subckt cs_switch {' '.join(cs_switch.PINS)}\n.ends\n")
+        load_ = cs_switch.bench_load(tech, cfg, RAW["cells"]["cs_switch"]["load"])
+        return cs_deck(tech, stub, "cs_switch", load_, "tt", [27.0])
+
+
 def deck_windows() -> dict[str, float]:
     """Settling windows as the switch benches run them: from the end of the enable edge to the measurement."""
     bp = (PKG / "bench_bp.cir").read_text()
-    sw = (PKG / "bench_switches.py").read_text()
-    cs = (PKG / "bench_cs.cir").read_text()
+    cs = cs_deck_text()
     ref = re.search(r"Veref EN_REF 0 pwl\(0 0 \S+n 0 (\S+)n", bp)
     gnd = re.search(r"Vegnd EN_GND 0 pwl\(0 0 \S+n 0 (\S+)n", bp)
     r40 = re.search(r"meas tran r40 find v\(BP\) at=(\S+)n", bp)
     g40 = re.search(r"meas tran g40 find v\(BP\) at=(\S+)n", bp)
     par = re.search(r"Vpar PAR 0 pwl\(0 0 \S+n 0 (\S+)n", cs)
     fine = re.search(r"Vfp FP 0 pwl\(0 0 \S+n 0 (\S+)n", cs)
-    vd40 = re.search(r'\("vd40", "(\S+)n"\)', sw)
-    vdf40 = re.search(r'\("vdf40", "(\S+)n"\)', sw)
+    vd40 = re.search(r"meas tran vd40_nom find vd at=(\S+)n", cs)
+    vdf40 = re.search(r"meas tran vdf40_nom find vd at=(\S+)n", cs)
     found = dict(ref=ref, gnd=gnd, r40=r40, g40=g40, par=par, fine=fine, vd40=vd40, vdf40=vdf40)
     missing = [k for k, m in found.items() if m is None]
     assert not missing, f"bench decks changed: {missing} not found"

@@ -56,10 +56,12 @@ def instances(ext: Path, cell: str, inst: str, nets: dict[str, str], k: int) -> 
 
 def instance(ext: Path, cell: str, inst: str, nets: dict[str, str]) -> str:
     """An X line for `cell` of the extracted netlist, pins mapped by name (pins absent from `nets` keep theirs)."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(ext).read_text(), re.M | re.I)
+    # the port list may run on over `+` continuation lines (Magic wraps long ones)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", Path(ext).read_text(), re.M | re.I)
     if not m:
         raise ValueError(f"no .subckt {cell} in {ext}")
-    return f"X{inst} " + " ".join(nets.get(p, p) for p in m.group(1).split()) + f" {cell}"
+    ports = m.group(1).replace("\n+", " ").split()
+    return f"X{inst} " + " ".join(nets.get(p, p) for p in ports) + f" {cell}"
 
 
 def by_process(corners: tuple[Corner, ...]) -> dict[str, list[float]]:
@@ -167,8 +169,70 @@ CS_CASES = (
 )
 
 
-def cs_control(cases, temps, load: CsLoad) -> str:
-    out = []
+@dataclass(frozen=True)
+class CsDrive:
+    """How the bench drives the slice. external=False: SAMP/PAR/ANTI only, the slice makes the complements
+    with its own inverters. external=True: the bench drives all six gate nets (SAMP_B, PAR_B, ANTI_B too)
+    between -rail_lo and V_DD + rail_hi, i.e. from a driver on an auxiliary rail pair: nfet gates on at
+    V_DD + rail_hi and off at -rail_lo, pfet gates on at -rail_lo and off at V_DD + rail_hi. What the switch
+    devices do under a driver the slice does not hold yet. t_float_s: precharge off (200 ns) to connection,
+    the time the plates float before they share. The bench's own steps are 0.1 ns (the slice's inverters
+    shape them); an external drive has a driver's 0.5 ns edges (0.1 ns edges of 1.6 V on the pfet gates
+    stall the solver at reltol 1e-5)."""
+    external: bool = False
+    rail_hi: float = 0.0
+    rail_lo: float = 0.0
+    t_float_s: float = 10e-9
+
+    @property
+    def t_edge(self) -> float:
+        return 0.5e-9 if self.external else 0.1e-9
+
+    def levels(self, vdd: float) -> dict[str, float]:
+        """Gate levels: nfet on/off, pfet on/off."""
+        return {"on_n": vdd + self.rail_hi, "off_n": -self.rail_lo, "on_p": -self.rail_lo, "off_p": vdd + self.rail_hi}
+
+    @property
+    def t_connect(self) -> float:
+        return T_PRE_OFF + self.t_float_s
+
+    @property
+    def shift(self) -> float:
+        """Every later event and sample moves with the connection (10 ns after precharge off by default)."""
+        return self.t_float_s - 10e-9
+
+
+T_PRE_OFF = 200e-9
+
+
+def _ns(t: float) -> str:
+    return f"{t * 1e9:.6g}n"
+
+
+def _pwl(node: str, net: str, t: float, before: str, after: str, edge: float = 0.1e-9) -> str:
+    return f"V{node} {net} 0 pwl(0 {before} {_ns(t)} {before} {_ns(t + edge)} {after})"
+
+
+def cs_drive(drive: CsDrive, vdd: float) -> str:
+    tp, tc = T_PRE_OFF, drive.t_connect
+    if not drive.external:
+        return "\n".join([_pwl("samp", "SAMP", tp, "{vdd}", "0"), _pwl("par", "PAR", tc, "0", "{par * vdd}"),
+                          _pwl("anti", "ANTI", tc, "0", "{anti * vdd}")])
+    lv, e = {k: f"{v:g}" for k, v in drive.levels(vdd).items()}, drive.t_edge
+    out = [_pwl("samp", "SAMP", tp, lv["on_n"], lv["off_n"], e), _pwl("sampb", "SAMP_B", tp, lv["on_p"], lv["off_p"], e)]
+    for k in ("par", "anti"):
+        out += [_pwl(k, k.upper(), tc, lv["off_n"], f"{{{k} * ({lv['on_n']}) + (1 - {k}) * ({lv['off_n']})}}", e),
+                _pwl(f"{k}b", f"{k.upper()}_B", tc, lv["off_p"],
+                     f"{{{k} * ({lv['on_p']}) + (1 - {k}) * ({lv['off_p']})}}", e)]
+    return "\n".join(out)
+
+
+CS_SAMPLES = (("vdpre", 209e-9), ("vd40", 250.1e-9), ("vd500", 500e-9), ("vdfin", 590e-9), ("vdf40", 640.1e-9),
+              ("vdf1100", 1100e-9), ("vdffin", 1200e-9), ("vdend", 1209e-9))
+
+
+def cs_control(cases, temps, load: CsLoad, drive: CsDrive = CsDrive()) -> str:
+    out, sh = [], drive.shift
     for t in temps:
         out.append(f'echo "@@ temp {t:g}"')
         for c in cases:
@@ -178,11 +242,10 @@ def cs_control(cases, temps, load: CsLoad) -> str:
             for k, v in (("p0", c.p0), ("n0", c.n0), ("par", c.par), ("anti", c.anti), ("vrefb", vr),
                          ("vgndb", vg), ("dfine", df), ("hab", int(c.role == "inject"))):
                 out.append(f"alterparam {k}={v:g}")
-            out += ["reset", f"option temp={t:g}", "tran 1n 1.21u", "let vd = v(P) - v(N)", "let vab = v(A) - v(B)"]
-            for m, at in (("vdpre", "209n"), ("vd40", "250.1n"), ("vd500", "500n"), ("vdfin", "590n"),
-                          ("vdf40", "640.1n"), ("vdf1100", "1100n"), ("vdffin", "1200n"), ("vdend", "1209n")):
-                out.append(f"meas tran {m}_{c.name} find vd at={at}")
-            out.append(f"meas tran vab_{c.name} find vab at=209n")
+            out += ["reset", f"option temp={t:g}", f"tran 1n {_ns(1.21e-6 + sh)}", "let vd = v(P) - v(N)",
+                    "let vab = v(A) - v(B)"]
+            out += [f"meas tran {m}_{c.name} find vd at={_ns(at + sh)}" for m, at in CS_SAMPLES]
+            out.append(f"meas tran vab_{c.name} find vab at={_ns(209e-9 + sh)}")
             out.append("destroy all")
         out += ["reset", f"option temp={t:g}", "dc Vx 0 1.2 0.01", "let r = 1m/abs(i(Vdcp))", "meas dc ronmax max r",
                 "meas dc ron0 find r at=0", "meas dc ron12 find r at=1.19", "destroy all",
@@ -191,18 +254,36 @@ def cs_control(cases, temps, load: CsLoad) -> str:
     return "\n".join(out)
 
 
-def cs_deck(tech: Technology, ext: Path, cell: str, load: CsLoad, process: str, temps) -> str:
+def _gates(drive: CsDrive, vdd: float, samp: bool, par: bool, anti: bool) -> dict[str, str]:
+    """Static gate nets of a DC/AC copy: the true controls and, for external drive, their complements, at
+    the on level or the bench's off-levels (nets ON_N/OFF_N/ON_P/OFF_P of the deck)."""
+    nets = {"SAMP": samp, "PAR": par, "ANTI": anti}
+    out = {k: ("ON_N" if on else "OFF_N") for k, on in nets.items()}
+    if drive.external:
+        out.update({f"{k}_B": ("ON_P" if on else "OFF_P") for k, on in nets.items()})
+    return out
+
+
+def cs_deck(tech: Technology, ext: Path, cell: str, load: CsLoad, process: str, temps,
+            drive: CsDrive = CsDrive(), cases=CS_CASES) -> str:
     base = {"VDD": "VDD", "VSS": "VSS"}
-    tran = instances(ext, cell, "T", {**{n: n for n in CS_NETS}, **base}, load.slices)
-    dc = instance(ext, cell, "D", {**base, "SAMP": "0", "PAR": "VDD", "ANTI": "0", "A": "X", "P": "P2",
+    nets = {n: n for n in CS_NETS + (("SAMP_B", "PAR_B", "ANTI_B") if drive.external else ())}
+    tran = instances(ext, cell, "T", {**nets, **base}, load.slices)
+    dc = instance(ext, cell, "D", {**base, **_gates(drive, tech.vdd, False, True, False), "A": "X", "P": "P2",
                                    "B": "MID", "N": "MID", "VREF": "VDD", "VGND": "0"})
-    ac = [instances(ext, cell, f"C{k}", {**base, "SAMP": "VDD", "PAR": "0", "ANTI": "0", "A": f"A{k}", "B": f"B{k}",
-                                         "P": f"P{k}", "N": f"N{k}", "VREF": "VDD", "VGND": "0"}, load.slices) for k in (3, 4)]
-    dc = "Vmid MID 0 {vdd/2}\n" + dc
+    ac = [instances(ext, cell, f"C{k}", {**base, **_gates(drive, tech.vdd, True, False, False), "A": f"A{k}",
+                                         "B": f"B{k}", "P": f"P{k}", "N": f"N{k}", "VREF": "VDD", "VGND": "0"},
+                    load.slices) for k in (3, 4)]
+    lv = drive.levels(tech.vdd) if drive.external else CsDrive().levels(tech.vdd)
+    levels = "".join(f"V{k} {k.upper()} 0 {v:g}\n" for k, v in lv.items())
+    dc = levels + "Vmid MID 0 {vdd/2}\n" + dc
+    tc, tf = drive.t_connect, 600e-9 + drive.shift
     return fill("bench_cs.cir", LIB=tech.lib_line(process), DUT=Path(ext).resolve(), VDD=tech.vdd,
                 VREF=load.vref_msb, DFINE=f"{load.vcm:.6g}", X_TRAN=tran, CCS=f"{load.c_cs_f:.6g}",
                 CPLATE=f"{load.c_plate_f:.6g}", CTH_REST=f"{load.c_th_f - load.c_fine_f:.6g}",
-                CFINE=f"{load.c_fine_f:.6g}", X_DC=dc, X_AC="\n".join(ac), CONTROL=cs_control(CS_CASES, temps, load))
+                CFINE=f"{load.c_fine_f:.6g}", X_DC=dc, X_AC="\n".join(ac), DRIVE=cs_drive(drive, tech.vdd),
+                TC=_ns(tc), TF=_ns(tf), TF1=_ns(tf + 0.1e-9), THAB=_ns(tc - 2e-9), THAB1=_ns(tc - 1.9e-9),
+                CONTROL=cs_control(cases, temps, load, drive))
 
 
 def _settled_at(v: dict[str, float], t: float, t1: float, t2: float, k1: str, k2: str) -> float:
@@ -217,26 +298,34 @@ def _settle_errs(v: dict[str, float], c: str) -> tuple[float, float]:
     return abs(first), abs(fine)
 
 
-def cs_metrics(v: dict[str, float], load: CsLoad) -> dict[str, float]:
+def cs_metrics(v: dict[str, float], load: CsLoad, cases=CS_CASES) -> dict[str, float]:
+    """Per corner, from the cases that ran ("nom" always: it sets the LSB at the comparator input)."""
     step = v["vdfin_nom"] - v["vdpre_nom"]
     lsb = step / load.weight_lsb
-    settle = [_settle_errs(v, c.name) for c in CS_CASES if c.role in ("nominal", "settle")]
-    inject = [c.name for c in CS_CASES if c.role == "inject"]
-    return {
-        "lsb_comp_mv": lsb * 1e3,
-        "settle_err_lsb": max(e[0] for e in settle) / lsb,
-        "fine_step_err_lsb": max(e[1] for e in settle) / lsb,
-        "precharge_err_pct": (v["vab_nom"] - load.vref_msb) / load.vref_msb * 100,
-        "injection_lsb": max(abs(v[f"vd40_{c}"] - v[f"vdpre_{c}"]) for c in inject) / lsb,
-        "leak_droop_lsb": abs(v["vdend_leak"] - v["vdpre_leak"]) / lsb,
-        "ron_max_kohm": v["ronmax"] / 1e3, "ron_0v_kohm": v["ron0"] / 1e3, "ron_vdd_kohm": v["ron12"] / 1e3,
-        "c_p_off_ff": v["cpoff"] * 1e15, "c_n_off_ff": v["cnoff"] * 1e15,
-    }
+    settle = [_settle_errs(v, c.name) for c in cases if c.role in ("nominal", "settle")]
+    inject = [c.name for c in cases if c.role == "inject"]
+    # hold_drift: the settled nominal group over its last 90 ns; only leakage may move it (bench health)
+    out = {"lsb_comp_mv": lsb * 1e3, "hold_drift_lsb": abs(v["vdfin_nom"] - v["vd500_nom"]) / lsb,
+           "settle_err_lsb": max(e[0] for e in settle) / lsb,
+           "fine_step_err_lsb": max(e[1] for e in settle) / lsb,
+           "precharge_err_pct": (v["vab_nom"] - load.vref_msb) / load.vref_msb * 100,
+           "ron_max_kohm": v["ronmax"] / 1e3, "ron_0v_kohm": v["ron0"] / 1e3, "ron_vdd_kohm": v["ron12"] / 1e3,
+           "c_p_off_ff": v["cpoff"] * 1e15, "c_n_off_ff": v["cnoff"] * 1e15}
+    if inject:
+        out["injection_lsb"] = max(abs(v[f"vd40_{c}"] - v[f"vdpre_{c}"]) for c in inject) / lsb
+    if any(c.role == "leak" for c in cases):
+        out["leak_droop_lsb"] = abs(v["vdend_leak"] - v["vdpre_leak"]) / lsb
+    return out
 
 
-def cs_bench(tech: Technology, corners, ext: Path, cell: str, load: CsLoad, workdir: Path) -> dict[str, dict]:
-    raw = run_corners(tech, corners, lambda p, t: cs_deck(tech, ext, cell, load, p, t), workdir, f"{cell}_bench")
-    return {c: cs_metrics(v, load) for c, v in raw.items()}
+def cs_bench(tech: Technology, corners, ext: Path, cell: str, load: CsLoad, workdir: Path,
+             drive: CsDrive = CsDrive(), cases=CS_CASES) -> dict[str, dict]:
+    """cases: a subset of CS_CASES (with "nom") for a short run of some lines."""
+    if "nom" not in {c.name for c in cases}:
+        raise ValueError("the case set needs 'nom': it sets the LSB at the comparator input")
+    raw = run_corners(tech, corners, lambda p, t: cs_deck(tech, ext, cell, load, p, t, drive, cases), workdir,
+                      f"{cell}_bench")
+    return {c: cs_metrics(v, load, cases) for c, v in raw.items()}
 
 
 def worst(metrics: dict[str, dict], key: str, kind: str, corner: str | None = None) -> tuple[float, str]:
