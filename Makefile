@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 SILT := $(VENV)/bin/silt-array
 STAMP := $(VENV)/.installed
 
-.PHONY: all install test test-fast mc signoff-short signoff-reduced release clean
+.PHONY: all install test test-fast mc signoff-short signoff-reduced cs-slice release clean
 
 all: $(STAMP)
 	$(SILT) all $(CONFIG)
@@ -48,6 +48,12 @@ mc: $(STAMP)
 # config misses its table: the unmet list holds CI's run only.
 signoff-reduced: $(STAMP)
 	$(SILT) signoff $(CONFIG) --profile reduced --jobs $(JOBS)
+
+# the charge-sharing slice's design note (docs/design/cs_slice.md, for sar10): the kit's OFF-device tables, the budgets
+# the cell's lines give and every candidate of silt_array/cells/cs_candidates.py benched at the six corners;
+# candidates run JOBS/3 at a time, three simulator processes each
+cs-slice: $(STAMP)
+	$(PY) -m silt_array.cells.cs_slice $(CONFIG) --out docs/design/cs_slice.md --jobs $(JOBS)
 
 # refuses while the unmet list or the list of figures without a cross-check holds a row
 release: $(STAMP)

@@ -41,13 +41,12 @@ number of units on each side, which the extraction loop's transistor-level carri
 4 LSB growing with the distance from mid-scale (and the leak dominated settling at ff/85 C). L = 0.7 um
 cuts that 34x (tt/27 C) and 18x (ff/85 C); the price is twice its channel charge (precharge_err).
 
-Leakage at 85 C: an lvt pfet with V_SG = 0 leaks ~0.26 uA/um at ff/85 C, L = 0.35 um (still ~0.4 nA/um
-at L = 4 um); the off TG pfets whose source is the precharged plate A (1.2 V) or a comparator node near
-1.2 V leak onto the floating nodes (and discharge A between precharge and connection: precharge_err at
-85 C). The leak_droop budget is ~150 pA for 8 slices (~19 pA per slice), below what any lvt pfet in these
-paths leaks; an lvt nfet at V_GS = 0 leaks ~35 pA/um, so only NMOS-only paths with bootstrapped gates
-could approach it, at about five devices and a boost capacitor per path (four paths per slice), which do
-not fit the slice. The line is left failing and reported.
+Leakage at 85 C: an lvt pfet whose gate sits at V_DD leaks more than the leak line allows at ff/85 C in any
+length the slice could hold, and the off TGs sit between the precharged plates and the floating comparator
+inputs. The budget, the candidates measured against it and the topology chosen for the next drawn slice
+(gates from an auxiliary rail pair, minimum-width TGs, the precharge held until the group's own decision,
+plate dummies) are in docs/design/cs_slice.md (`make cs-slice`); this slice predates it, and its leak,
+off-capacitance, injection and precharge lines fail and are listed.
 
 Why transmission gates: A, B, P and N swing over 0..1.2 V. An NMOS alone stops conducting above
 V_DD - V_TN (~0.6-0.7 V at ss/-40 C), a PMOS alone below |V_TP|; together they conduct everywhere except

@@ -28,7 +28,9 @@ Other targets: `make signoff-short` (CI's sign-off, below), `make signoff-reduce
 carry codes: what `docs/datasheets/sar10.md` is generated from), `make release` (refuses while the unmet list
 or the list of figures without a cross-check holds a row), `make mc RUNS=N` (fixed-seed Monte Carlo of N runs, 30 by
 default: the behavioural model, the comparator's transistor-level offset at every corner, the extracted capacitor
-weights with the measured comparator offset; after `make`), `make clean`.
+weights with the measured comparator offset; after `make`), `make cs-slice JOBS=9` (the charge-sharing
+slice's design note `docs/design/cs_slice.md`: the kit's OFF-device tables, the budgets the cell's lines give,
+nine candidate topologies benched at the six corners; 20 min on 8 cores), `make clean`.
 
 ## Sign-off and the unmet list
 
