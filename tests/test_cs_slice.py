@@ -46,6 +46,8 @@ def test_budget_arithmetic():
     assert cs_budget.node_current(0.0625, 1.6e-3, 1.142e-12, 1e-6) == pytest.approx(57.1e-12, rel=1e-3)
     # 0.15 % of 1.2 V on 39.3 fF over 280 ns: 0.253 nA
     assert cs_budget.plate_current(0.15, 1.2, 39.3e-15, 280e-9) == pytest.approx(0.2526e-9, rel=1e-3)
+    # 0.25 LSB of 1.6 mV on 1.142 pF: 0.457 fC of P/N imbalance
+    assert cs_budget.injection_charge(0.25, 1.6e-3, 1.142e-12) == pytest.approx(0.4568e-15, rel=1e-3)
     rows = [{"device": "pfet", "corner": "ff_85C", "l_um": 1.0, "vds_v": 1.2, "reverse_v": 0.4, "i_pa_per_um": 2.0},
             {"device": "pfet", "corner": "ff_85C", "l_um": 1.0, "vds_v": 0.6, "reverse_v": 0.4, "i_pa_per_um": 1.0},
             {"device": "pfet", "corner": "tt_85C", "l_um": 1.0, "vds_v": 1.2, "reverse_v": 0.4, "i_pa_per_um": 0.1}]

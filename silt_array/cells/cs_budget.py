@@ -65,3 +65,9 @@ def node_capacitance(devs, cap_rows: list[dict], corner: str, node: str = "P") -
     bench's AC measurement of c_p_off is held against."""
     per_um = {r["device"]: r["c_ff_per_um"] for r in cap_rows if r["corner"] == corner}
     return sum(d.w_um * per_um[d.kind] * ((d.d == node) + (d.s == node)) for d in devs)
+
+
+def injection_charge(limit_lsb: float, lsb_v: float, c_node_f: float) -> float:
+    """Largest difference between the charges a connection injects into P and into N: it moves P - N by
+    that difference over the node's capacitance, and the line bounds the move."""
+    return limit_lsb * lsb_v * c_node_f

@@ -29,10 +29,11 @@ def measure(cfg, workdir: Path, jobs: int) -> dict:
     tech = load_tech(cfg.tech)
     off = kit_leak.off_current(tech, cfg.corners, workdir / "kit", reverse=(0.0, 0.1, 0.2, 0.3, 0.4))
     caps = kit_leak.drain_caps(tech, cfg.corners, workdir / "kit")
+    overlap = kit_leak.drain_caps(tech, cfg.corners, workdir / "kit", junction=False)
     with ThreadPoolExecutor(max(1, jobs // 3)) as ex:
         runs = dict(zip((c.name for c in CANDIDATES),
                         ex.map(lambda c: bench(tech, cfg, c, workdir / "candidates"), CANDIDATES)))
-    return {"off": off, "caps": caps, "candidates": runs}
+    return {"off": off, "caps": caps, "overlap": overlap, "candidates": runs}
 
 
 def scored(cfg, runs: dict) -> dict[str, list[dict]]:
@@ -78,10 +79,25 @@ def corners_md(off: list[dict], corners: list[str]) -> list[str]:
     return _table(["device", "L (um)"] + corners, rows)
 
 
-def caps_md(caps: list[dict], corners: list[str]) -> list[str]:
-    rows = [[f"{dev}_01v8_lvt"] + [_g(next(r["c_ff_per_um"] for r in caps if r["device"] == dev and r["corner"] == c))
-                                   for c in corners] for dev in ("nfet", "pfet")]
-    return _table(["device (L 0.35 um, drain at 0.6 V)"] + corners, rows)
+def vds_md(off: list[dict], corners: list[str]) -> list[str]:
+    vds = sorted({r["vds_v"] for r in off})
+    rows = []
+    for dev in ("nfet", "pfet"):
+        for l in (0.35, 4.0):
+            for c in corners:
+                vals = {r["vds_v"]: r["i_pa_per_um"] for r in off if r["device"] == dev and r["l_um"] == l
+                        and r["reverse_v"] == 0 and r["corner"] == c}
+                rows.append([f"{dev}_01v8_lvt", _g(l), c] + [_g(vals[v]) for v in vds])
+    return _table(["device", "L (um)", "corner"] + [f"V_DS {v:g} V" for v in vds], rows)
+
+
+def caps_md(caps: list[dict], overlap: list[dict], corners: list[str]) -> list[str]:
+    def at(rows, dev, c):
+        return next(r["c_ff_per_um"] for r in rows if r["device"] == dev and r["corner"] == c)
+    rows = [[f"{dev}_01v8_lvt", part] + [_g(at(caps, dev, c) - at(overlap, dev, c) if part == "junction"
+                                            else at(overlap, dev, c)) for c in corners]
+            for dev in ("nfet", "pfet") for part in ("junction", "overlap and intrinsic")]
+    return _table(["device (L 0.35 um, drain at 0.6 V)", "part"] + corners, rows)
 
 
 def budget_md(cfg, tech, res: dict) -> list[str]:
@@ -108,7 +124,11 @@ def budget_md(cfg, tech, res: dict) -> list[str]:
             ws = {r["reverse_v"]: r["w_max_um"] for r in widths if r["device"] == dev and r["l_um"] == l}
             rows.append([f"{dev}_01v8_lvt", _g(l)] + [_g(ws[rv]) for rv in revs])
     out += _table(["device", "L (um)"] + [f"off-level {rv:g} V beyond" for rv in revs], rows) + [""]
-    out += [f"- **c_pn_off** ({_g(lines['c_pn_off'].limit)} fF per input for the group): at most "
+    q_inj = cs_budget.injection_charge(lines["injection"].limit, lsb, load.c_th_f)
+    out += [f"- **injection** ({_g(lines['injection'].limit)} LSB): the charges one connection of the group "
+            f"injects into P and into N may differ by at most {_g(q_inj * 1e15)} fC; what they share moves "
+            f"P and N together.",
+            f"- **c_pn_off** ({_g(lines['c_pn_off'].limit)} fF per input for the group): at most "
             + ", ".join(f"{_g(v)} um of {d}_01v8_lvt drain" for d, v in sorted(cw.items()))
             + f" on P (worst corner, junction and overlap only): {2 * load.slices} TGs of the group share it, "
               f"{_g(min(cw.values()) / (2 * load.slices))} um of nfet drain per TG (an nfet and a pfet) before "
@@ -190,7 +210,8 @@ def note(cfg, res: dict, template: Path) -> str:
         "WINDOWS": windows_md(cs_budget.windows(cfg)),
         "OFF_TABLE": off_md(res["off"], leak_corner(cfg), 1.2),
         "OFF_CORNERS": corners_md(res["off"], corners),
-        "CAPS": caps_md(res["caps"], corners),
+        "CAPS": caps_md(res["caps"], res["overlap"], corners),
+        "OFF_VDS": vds_md(res["off"], corners),
         "BUDGET": budget,
         "CANDIDATES": candidates_md(cfg, res),
         "CHOICE": choice_md(cfg, tech, res),

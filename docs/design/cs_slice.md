@@ -53,16 +53,47 @@ At every corner, off-level at the rail:
 | pfet_01v8_lvt | 1 | 0.0343 | 698 | 0.00108 | 81.7 | 1.07 | 4.95e+03 |
 | pfet_01v8_lvt | 4 | 0.00238 | 58.4 | 9.22e-05 | 7.87 | 0.0612 | 387 |
 
+Against V_DS at every corner, off-level at the rail:
+
+| device | L (um) | corner | V_DS 0.3 V | V_DS 0.6 V | V_DS 0.9 V | V_DS 1.2 V |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.35 | tt_m40C | 0.00139 | 0.00163 | 0.00184 | 0.00205 |
+| nfet_01v8_lvt | 0.35 | tt_85C | 10.7 | 12 | 13.1 | 14.2 |
+| nfet_01v8_lvt | 0.35 | ss_m40C | 0.00042 | 0.000487 | 0.000552 | 0.000614 |
+| nfet_01v8_lvt | 0.35 | ss_85C | 5.1 | 5.65 | 6.15 | 6.63 |
+| nfet_01v8_lvt | 0.35 | ff_m40C | 0.00454 | 0.00531 | 0.00603 | 0.00674 |
+| nfet_01v8_lvt | 0.35 | ff_85C | 22.9 | 25.7 | 28.3 | 30.8 |
+| nfet_01v8_lvt | 4 | tt_m40C | 0.000938 | 0.00104 | 0.00113 | 0.00123 |
+| nfet_01v8_lvt | 4 | tt_85C | 4.02 | 4.27 | 4.52 | 4.76 |
+| nfet_01v8_lvt | 4 | ss_m40C | 0.000381 | 0.000422 | 0.000463 | 0.000503 |
+| nfet_01v8_lvt | 4 | ss_85C | 2.44 | 2.57 | 2.71 | 2.84 |
+| nfet_01v8_lvt | 4 | ff_m40C | 0.0023 | 0.00254 | 0.00278 | 0.00302 |
+| nfet_01v8_lvt | 4 | ff_85C | 6.91 | 7.36 | 7.81 | 8.26 |
+| pfet_01v8_lvt | 0.35 | tt_m40C | 3.29 | 5.41 | 7.51 | 9.6 |
+| pfet_01v8_lvt | 0.35 | tt_85C | 1.63e+04 | 2.47e+04 | 3.3e+04 | 4.13e+04 |
+| pfet_01v8_lvt | 0.35 | ss_m40C | 0.0502 | 0.0823 | 0.114 | 0.146 |
+| pfet_01v8_lvt | 0.35 | ss_85C | 1.51e+03 | 2.31e+03 | 3.09e+03 | 3.88e+03 |
+| pfet_01v8_lvt | 0.35 | ff_m40C | 193 | 318 | 442 | 566 |
+| pfet_01v8_lvt | 0.35 | ff_85C | 1.19e+05 | 1.71e+05 | 2.23e+05 | 2.74e+05 |
+| pfet_01v8_lvt | 4 | tt_m40C | 0.00198 | 0.00212 | 0.00225 | 0.00238 |
+| pfet_01v8_lvt | 4 | tt_85C | 51.4 | 53.9 | 56.1 | 58.4 |
+| pfet_01v8_lvt | 4 | ss_m40C | 7.59e-05 | 8.2e-05 | 8.72e-05 | 9.22e-05 |
+| pfet_01v8_lvt | 4 | ss_85C | 6.96 | 7.28 | 7.58 | 7.87 |
+| pfet_01v8_lvt | 4 | ff_m40C | 0.0509 | 0.0545 | 0.0579 | 0.0612 |
+| pfet_01v8_lvt | 4 | ff_85C | 341 | 358 | 372 | 387 |
+
 At ff/85 C an lvt pfet whose gate sits at V_DD leaks orders of magnitude more than an nfet of the same size,
 and a longer L alone does not close the gap; a gate driven beyond its rail cuts both devices by about a
 decade per 0.1 V until the drain junction's own leakage is left (the nfet's floor in the table).
 
-## 3. What an OFF device puts on its drain (fF per um of width, junction as drawn, overlap)
+## 3. What an OFF device puts on its drain (fF per um of width: the junction as drawn, and the rest)
 
-| device (L 0.35 um, drain at 0.6 V) | tt_m40C | tt_85C | ss_m40C | ss_85C | ff_m40C | ff_85C |
-|---|---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.657 | 0.673 | 0.709 | 0.728 | 0.598 | 0.612 |
-| pfet_01v8_lvt | 0.459 | 0.48 | 0.485 | 0.508 | 0.429 | 0.448 |
+| device (L 0.35 um, drain at 0.6 V) | part | tt_m40C | tt_85C | ss_m40C | ss_85C | ff_m40C | ff_85C |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | junction | 0.301 | 0.318 | 0.346 | 0.365 | 0.252 | 0.266 |
+| nfet_01v8_lvt | overlap and intrinsic | 0.355 | 0.355 | 0.363 | 0.363 | 0.346 | 0.346 |
+| pfet_01v8_lvt | junction | 0.265 | 0.286 | 0.282 | 0.304 | 0.246 | 0.266 |
+| pfet_01v8_lvt | overlap and intrinsic | 0.194 | 0.194 | 0.204 | 0.204 | 0.182 | 0.182 |
 
 ## 4. The budgets the lines give
 
@@ -81,6 +112,7 @@ decade per 0.1 V until the drain junction's own leakage is left (the nfet's floo
 | pfet_01v8_lvt | 2 | 0.0591 | 0.477 | 4.37 | 40.3 | 264 |
 | pfet_01v8_lvt | 4 | 0.141 | 1.14 | 10.4 | 89 | 413 |
 
+- **injection** (0.25 LSB): the charges one connection of the group injects into P and into N may differ by at most 0.437 fC; what they share moves P and N together.
 - **c_pn_off** (10.7 fF per input for the group): at most 14.7 um of nfet_01v8_lvt drain, 21.1 um of pfet_01v8_lvt drain on P (worst corner, junction and overlap only): 16 TGs of the group share it, 0.918 um of nfet drain per TG (an nfet and a pfet) before any wiring.
 - **precharge_err** (0.15 % of V_REF,MSB): a unit's plates (39.3 fF with their parasitic) may lose at most 1.77e+03 pA over the 8-unit group's 40 ns, 589 pA over the 4-unit group's 120 ns, 353 pA over the 2-unit group's 200 ns, 252 pA over the 1-unit group's 280 ns with today's controller; held until 10 ns before its connection: 7.07e+03 pA.
 
