@@ -254,7 +254,7 @@ def cs_control(cases, temps, load: CsLoad, drive: CsDrive = CsDrive()) -> str:
     return "\n".join(out)
 
 
-def _gates(drive: CsDrive, samp: bool, par: bool, anti: bool) -> dict[str, str]:
+def _gates(drive: CsDrive, vdd: float, samp: bool, par: bool, anti: bool) -> dict[str, str]:
     """Static gate nets of a DC/AC copy: the true controls and, for external drive, their complements, at
     the on level or the bench's off-levels (nets ON_N/OFF_N/ON_P/OFF_P of the deck)."""
     nets = {"SAMP": samp, "PAR": par, "ANTI": anti}
@@ -269,9 +269,9 @@ def cs_deck(tech: Technology, ext: Path, cell: str, load: CsLoad, process: str, 
     base = {"VDD": "VDD", "VSS": "VSS"}
     nets = {n: n for n in CS_NETS + (("SAMP_B", "PAR_B", "ANTI_B") if drive.external else ())}
     tran = instances(ext, cell, "T", {**nets, **base}, load.slices)
-    dc = instance(ext, cell, "D", {**base, **_gates(drive, False, True, False), "A": "X", "P": "P2",
+    dc = instance(ext, cell, "D", {**base, **_gates(drive, tech.vdd, False, True, False), "A": "X", "P": "P2",
                                    "B": "MID", "N": "MID", "VREF": "VDD", "VGND": "0"})
-    ac = [instances(ext, cell, f"C{k}", {**base, **_gates(drive, True, False, False), "A": f"A{k}",
+    ac = [instances(ext, cell, f"C{k}", {**base, **_gates(drive, tech.vdd, True, False, False), "A": f"A{k}",
                                          "B": f"B{k}", "P": f"P{k}", "N": f"N{k}", "VREF": "VDD", "VGND": "0"},
                     load.slices) for k in (3, 4)]
     lv = drive.levels(tech.vdd) if drive.external else CsDrive().levels(tech.vdd)
@@ -310,8 +310,7 @@ def cs_metrics(v: dict[str, float], load: CsLoad, cases=CS_CASES) -> dict[str, f
            "fine_step_err_lsb": max(e[1] for e in settle) / lsb,
            "precharge_err_pct": (v["vab_nom"] - load.vref_msb) / load.vref_msb * 100,
            "ron_max_kohm": v["ronmax"] / 1e3, "ron_0v_kohm": v["ron0"] / 1e3, "ron_vdd_kohm": v["ron12"] / 1e3,
-           "c_p_off_ff": v["cpoff"] * 1e15, "c_n_off_ff": v["cnoff"] * 1e15,
-           "c_pn_off_ff": max(v["cpoff"], v["cnoff"]) * 1e15}
+           "c_p_off_ff": v["cpoff"] * 1e15, "c_n_off_ff": v["cnoff"] * 1e15}
     if inject:
         out["injection_lsb"] = max(abs(v[f"vd40_{c}"] - v[f"vdpre_{c}"]) for c in inject) / lsb
     if any(c.role == "leak" for c in cases):

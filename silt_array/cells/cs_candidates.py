@@ -61,19 +61,19 @@ def tg_sizes(w_n: float, l_n: float, w_p: float, l_p: float) -> dict:
 def schematic(tech: Technology, cand: Candidate) -> str:
     """The candidate's subckt: kit devices with their drawn junctions, bodies on the rails, no wiring."""
     n, p = cand.devices()
-    if any(d.nf != 1 for d in n + p):
-        raise ValueError(f"{cand.name}: schematic junctions are drawn for nf = 1 only")
     lines = [f".subckt {cand.cell_name()} {' '.join(cand.pins)}"]
     lines += [device_line(tech, d.kind, d.name, d.d, d.g, d.s, "VSS" if d.kind == "nfet" else "VDD", d.w_um, d.l_um)
-              for d in n + p]
+              for d in n + p if d.nf == 1]
+    if any(d.nf != 1 for d in n + p):
+        raise ValueError(f"{cand.name}: schematic junctions are drawn for nf = 1 only")
     return "\n".join(lines + [".ends", ""])
 
 
-def build(tech: Technology, cand: Candidate, workdir: Path) -> Path:
-    """The netlist to bench: schematic, or (cand.drawn) composed, written and Magic-extracted."""
+def build(tech: Technology, cand: Candidate, workdir: Path, drawn: bool = False) -> Path:
+    """The netlist to bench: schematic, or composed, written and Magic-extracted (parasitic caps)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if not cand.drawn:
+    if not drawn:
         out = workdir / f"{cand.cell_name()}.spice"
         out.write_text(schematic(tech, cand))
         return out
@@ -87,8 +87,11 @@ def bench(tech: Technology, cfg, cand: Candidate, workdir: Path, corners=None, c
     """{corner: metrics} of one candidate on the configuration's bench load (cs_switch's `load:`)."""
     load = bench_load(tech, cfg, cell_config(cfg, "cs_switch")["load"])
     work = Path(workdir) / cand.name
-    ext = build(tech, cand, work)
-    return cs_bench(tech, corners or cfg.corners, ext, cand.cell_name(), load, work / "bench", cand.drive, cases)
+    ext = build(tech, cand, work, cand.drawn)
+    res = cs_bench(tech, corners or cfg.corners, ext, cand.cell_name(), load, work / "bench", cand.drive, cases)
+    for m in res.values():
+        m["c_pn_off_ff"] = max(m["c_p_off_ff"], m["c_n_off_ff"])
+    return res
 
 
 def _rails(hi: float, lo: float) -> CsDrive:

@@ -19,7 +19,6 @@ from .cs_candidates import CANDIDATES, bench
 from .cs_switch import KEYMAP, bench_load
 from .stage import cell_config, cell_spec
 
-
 def leak_corner(cfg) -> str:
     """The corner the leak line is held at (its `corner:` in the configuration)."""
     return cell_config(cfg, "cs_switch")["spec"]["leak_droop"]["corner"]

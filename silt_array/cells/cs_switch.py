@@ -151,6 +151,8 @@ def characterise(tech: Technology, cfg, outdir: Path, corners=None, params: CsPa
     load = bench_load(tech, cfg, raw["load"])
     res = sign_off(tech, generate(tech, p), Path(outdir),
                    lambda ext, work: cs_bench(tech, corners or cfg.corners, ext, p.name, load, work))
+    for m in res["corners"].values():
+        m["c_pn_off_ff"] = max(m["c_p_off_ff"], m["c_n_off_ff"])
     spec, skipped = evaluate(cell_spec(cfg, "cs_switch"), raw["spec"], res["corners"], KEYMAP)
     return {"cell": "cs_switch", "params": p.__dict__, "load": load.__dict__, **res, "spec": spec, "skipped": skipped,
             "pass": res["clean"] and not skipped and all(s["pass"] for s in spec)}
